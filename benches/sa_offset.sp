@@ -1,0 +1,152 @@
+Sense amplifier input offset by bisection
+
+.option klu
+
+* KIT CELLS (copied from the sky130_fd_sc_hd library)
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X2 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+X0 a_891_413# a_193_47# a_975_413# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 a_1059_315# a_891_413# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 a_466_413# a_27_47# a_561_413# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X3 a_634_159# a_27_47# a_891_413# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X4 a_381_47# a_193_47# a_466_413# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X5 VPWR D a_381_47# VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X6 VPWR a_466_413# a_634_159# VPB sky130_fd_pr__pfet_01v8_hvt w=750000u l=150000u
+X7 VGND a_466_413# a_634_159# VNB sky130_fd_pr__nfet_01v8 w=640000u l=150000u
+X8 a_1017_47# a_1059_315# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X9 a_1059_315# a_891_413# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X10 a_561_413# a_634_159# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X11 VPWR a_1059_315# Q VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X12 a_891_413# a_27_47# a_1017_47# VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+X13 a_634_159# a_193_47# a_891_413# VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+X14 a_592_47# a_634_159# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X15 a_466_413# a_193_47# a_592_47# VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+X16 VGND a_27_47# a_193_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X17 a_381_47# a_27_47# a_466_413# VNB sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u
+X18 a_27_47# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X19 a_27_47# CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X20 VPWR a_27_47# a_193_47# VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
+X21 VGND D a_381_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X22 a_975_413# a_1059_315# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X23 VGND a_1059_315# Q VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+* SEARCH PARAMETERS
+* split is dl minus dlb in the tested firing, common the data lines' mean.
+.param split = 0
+.param common = {vdd - 0.06}
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* SENSE ENABLE
+* The first firing presets dout to 0 and the second tests the split.
+vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0 7n 0 7.1n {vdd})
+xsae_buffer sae_source 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+csae sae 0 {10f*wire}
+
+* DATA LINES
+* The resistors keep the sources off the line capacitance, so the amplifier's
+* kickback lands on the lines as it would in the array.
+vdl dl_source 0 pwl(0 {common - 0.2} 4n {common - 0.2} 4.1n {common + split/2})
+vdlb dlb_source 0 pwl(0 {common} 4n {common} 4.1n {common - split/2})
+rdl dl_source dl 1k
+rdlb dlb_source dlb 1k
+cdl dl 0 {25f*wire}
+cdlb dlb 0 {25f*wire}
+
+* AMPLIFIER AND OUTPUT LOAD
+xamplifier dl dlb sae dout vdd 0 sense_amp
+xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
+cdout dout 0 {15f*wire}
+
+.control
+set num_threads=1
+save v(vdd) v(dout) v(xamplifier.latch_left) v(xamplifier.latch_right)
+
+* BISECTION
+* Two trials check that the bounds bracket the offset, then twelve halve the
+* interval down to 0.05 mV. A trial reads 1 when dout rises from its preset 0,
+* and the amplifier's own latch must agree with dout, so that a firing that
+* never resolved cannot pass for a 0.
+set low = -0.1
+set high = 0.1
+set valid = 1
+let step = 0
+while step < 14
+  if step = 0
+    let trial = $high
+  else
+    if step = 1
+      let trial = $low
+    else
+      let trial = ($low + $high)/2
+    end
+  end
+  set trial = "$&trial"
+  set step = "$&step"
+  destroy all
+  alterparam split = $trial
+  reset
+  tran 5p 15n 0 20p
+
+  let last = length(time) - 1
+  let before = floor(mean(time lt 2.9e-9)*length(time)) - 1
+  let preset = v(dout)[before]
+  let supply = v(vdd)[0]
+  let output = v(dout)[last]
+  let left = v(xamplifier.latch_left)[last]
+  let right = v(xamplifier.latch_right)[last]
+  if preset > 0.1*supply
+    echo "sa_offset: preset firing left dout at $&preset V"
+    set valid = 0
+  end
+  let decision = -1
+  if output > 0.9*supply & left < 0.1*supply & right > 0.9*supply
+    let decision = 1
+  end
+  if output < 0.1*supply & right < 0.1*supply & left > 0.9*supply
+    let decision = 0
+  end
+  if decision < 0
+    echo "sa_offset: no clean decision at split $trial V"
+    set valid = 0
+  end
+
+  if $step = 0 & decision = 0
+    echo "sa_offset: the upper bound reads 0, offset out of range"
+    set valid = 0
+  end
+  if $step = 1 & decision = 1
+    echo "sa_offset: the lower bound reads 1, offset out of range"
+    set valid = 0
+  end
+  if $valid = 0
+    break
+  end
+  if $step > 1
+    if decision = 1
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+  let step = $step + 1
+end
+
+if $valid = 1
+  let offset_mv = 1000*($low + $high)/2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "sa_offset: search failed, no figure"
+end
+.endc
+
+.end

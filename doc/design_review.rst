@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults they could show. The table keeps each
+finding with its failing case, its severity, what was done about it and the run that covers it.
+A second round of cases, found later by reading the plan and the specification, is at the end.
+Where the covering part is not built yet, the table names its key in ``signoff/pending``.
+
+Findings of the first round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1, L1
+     - Only addr[0] was latched. An address launched 0.4 ns after the edge moved the global row
+       select while bs was high, so a write landed in two words and a read saw two cells.
+     - serious
+     - sram_ctrl latches cs, we, addr[4:0] and din. The row decoder reads the latched address.
+     - The timing and march benches launch every input 0.3 ns after the rising edge, through
+       kit buffers.
+   * - O2, L2
+     - The edge order was only gate delay, which synthesis and the flow remove. Without the
+       chain, sae fired before the word line reached 50% and about half the bits read wrong.
+     - serious
+     - The delay chain, the ordering gates and the output drivers are kit cells instantiated by
+       name in the kept module ctrl_edges. pre_n is raised before bs and wen, and it falls only
+       after bs, wen and sae are low, because the gates read the driven nets themselves.
+     - The timing bench prints four order margins at every corner
+       (``margin_pre_wl_ns``, ``margin_wl_sae_ns``, ``margin_wl_pre_ns``,
+       ``margin_bs_open_ns``). The flow's check that every kept cell survives is pending
+       (``flow``).
+   * - L3
+     - Setup and hold run through the hand-written decoder, which static timing never sees.
+       An address meeting only the latch's setup left the old row on beside the new one.
+     - serious
+     - A setup and hold sweep of addr against clk on transistors, carried into the model and
+       the datasheet.
+     - Not built yet (``setup_hold_sweep``). The decoder's own settling is measured by its
+       block bench (wordline, 0.48 ns at ss_cold on the schematic).
+   * - B1
+     - The skewed corners were inverted. The kit's sf section makes nfet_01v8 fast and
+       pfet_01v8 slow, so the planned hard corners were the easy ones.
+     - serious
+     - Corners named by behaviour: nfast_hot (sf, 1.62 V, 85 C) for read stability and
+       nslow_cold (fs, 1.62 V, -40 C) for write and split.
+     - The snm and timing rows run at nfast_hot and nslow_cold with the other corners.
+   * - L4, B2
+     - March C- over two backgrounds would take 1 to 3.5 hours a corner, beyond CI.
+     - serious
+     - CI runs MATS++ (192 cycles) with the 0x55/0xAA checkerboard. March C- is
+       ``make march-full``. Decks use KLU and save only what their measures need. Read and
+       write figures share the timing bench, power and standby share the power bench.
+     - The timed 20-cycle run at tt and the CI time, both in ``doc/failures.md`` under run time.
+   * - B3, O4
+     - A planted weak word line driver could not be caught, because sae comes from the clock
+       and the model is fitted from the same faulty block.
+     - serious
+     - The circuit faults became a narrow bitcell pull-down and a minimum-size amplifier pair.
+     - Not built yet (``fault_bitcell_ratio``, ``fault_small_pair``). Note that a ratio-1 cell
+       still reads 180 mV of SNM at nfast_hot on the schematic, so the bitcell fault needs
+       another slip before it can be caught by ``read_snm``.
+   * - L5
+     - The operating point leaves cells and set-reset latches at mid-rail. Standby read from
+       it is milliamps, and a first read into a mid-rail dout mismeasures access.
+     - serious
+     - Every whole-macro bench writes the words it reads first. Standby is taken from a settled
+       transient after written data. Every measured read flips dout.
+     - The march, timing and power benches as written. The timing bench fails to give a
+       figure when a measured read does not flip dout.
+   * - O3
+     - bs and wen could rise before pre_n, so the equaliser shorted the bitlines during the
+       split and a write fought the pull-ups.
+     - minor
+     - bs and wen are gated by the driven pre_n.
+     - ``margin_pre_wl_ns`` in the timing bench.
+   * - O5, L6
+     - Extraction of the slice loses the data line between the blocks and the far mux's
+       junction, about 5 fF of some 30 fF.
+     - minor
+     - That wire stays an estimate in drusram.
+     - The 5 fF data-line capacitors in drusram. The extracted slice is pending
+       (``colslice_layout``).
+   * - B4
+     - The standby budget had no support.
+     - minor
+     - A device-by-device budget. Off pfets at l=0.15 leak tens of nA per um at ff_hot, so the
+       cell pull-ups are drawn at l=0.25 and the decoder's pfets at l=0.2.
+     - ``power.standby_na`` at ff_hot, a stretch row that gates nothing.
+   * - B5
+     - The amplifier's input gate load was missing from the data line.
+     - minor
+     - Counted in the data line and in the model's bitline slew.
+     - The amplifier's real input pair is in every whole-macro bench. The model is pending
+       (``model``).
+
+Cases of the second round
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Inputs reach the latches directly, while clk reaches their gate through a gate and a
+       driver for 15 latches. The hold needed at the pins grows as gates slow down, so a hold
+       taken at ff_hot alone understates it at ss_cold.
+     - serious
+     - The latch gate is closed by one NOR2 straight from the clk pin, which keeps that delay
+       short. The setup and hold sweep must run at ss_cold as well as ff_hot, and the datasheet
+       and model must carry the larger hold, or one figure for each corner.
+     - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
+       every corner. The sweep itself is pending (``setup_hold_sweep``).

@@ -1,0 +1,78 @@
+# Runs every tests/test_*.tcl and prints one closing line, 'N passed, N failed'.
+# A case named in tests/misses.txt that fails is reported as a listed miss and
+# does not count as failed; one that passes is reported so that it can be taken off.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set passed 0
+set failed 0
+set misses {}
+if {[file exists [file join $here misses.txt]]} {
+    set fh [open [file join $here misses.txt]]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $fh
+}
+
+proc case {name body} {
+    global passed failed misses
+    set code [catch {uplevel #0 $body} message]
+    if {$code == 0} {
+        if {$name in $misses} {
+            puts "pass  $name (listed as a miss, now passes)"
+        } else {
+            puts "pass  $name"
+        }
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss  $name (listed): $message"
+    } else {
+        puts "FAIL  $name: $message"
+        incr failed
+    }
+}
+
+proc expect_near {value expected tolerance what} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        error "$what: got $value, expected $expected within $tolerance"
+    }
+}
+
+proc expect_equal {value expected what} {
+    if {$value ne $expected} {
+        error "$what: got '$value', expected '$expected'"
+    }
+}
+
+proc expect_error {body pattern what} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "$what: no error"
+    }
+    if {![string match $pattern $message]} {
+        error "$what: error '$message' does not match '$pattern'"
+    }
+}
+
+# Runs a script in a child tclsh and returns {exit_code output}.
+proc run_script {args} {
+    set code [catch {exec tclsh {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} {
+            set status 1
+        }
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+foreach file [lsort [glob -directory $here test_*.tcl]] {
+    source $file
+}
+puts "[expr {$passed + $failed}] cases"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,110 @@
+source [file join $root scripts timing_post.tcl]
+
+# SYNTHETIC TIMING RUN
+# One measured read of 0xff from word 30 (clk rising at 5 ns) and one measured
+# write of 0x00 to word 30 (clk rising at 15 ns), on a 10 ps grid, vdd 1.8 V.
+# Expected: access 2.05 ns (bit 5), split 130 mV (bit 3), write 0.35 ns (bit 2),
+# margins pre_wl 0.12, wl_sae 0.66, wl_pre 0.22, bs_open 0.47 ns (all in the read),
+# latch gate closing 0.1 ns after clk (the write; 0.025 ns in the read).
+
+proc pwl_at {points t} {
+    set v [lindex $points 1]
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        if {$t >= $t0 && $t <= $t1} {
+            if {$t1 == $t0} {return $v1}
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        if {$t > $t1} {set v $v1}
+    }
+    return $v
+}
+
+proc synthetic_timing {args} {
+    set H 1.8
+    set signals [dict create \
+        v(clk) [list 0 0 4.95 0 5.05 $H 9.95 $H 10.05 0 14.95 0 15.05 $H 19.95 $H 20.05 0] \
+        v(xdut.pre_n) [list 0 0 5.1 0 5.2 $H 10.4 $H 10.5 0 15.1 0 15.2 $H 20.5 $H 20.6 0] \
+        v(xdut.bs0) [list 0 0 5.25 0 5.3 $H 10.05 $H 10.15 0 15.25 0 15.3 $H 20.05 $H 20.1 0] \
+        v(xdut.bs1) [list 0 0] \
+        v(xdut.lwl0_15) [list 0 0 5.3 0 5.4 $H 10.1 $H 10.2 0 15.3 0 15.4 $H 20.1 $H 20.15 0] \
+        v(xdut.lwl1_15) [list 0 0] \
+        v(xdut.xctrl.latch_open) [list 0 $H 5.0 $H 5.05 0 10.6 0 10.7 $H 15.05 $H 15.15 0 20.8 0 20.9 $H] \
+        v(xdut.sae) [list 0 0 6.0 0 6.1 $H 10.05 $H 10.1 0] \
+    ]
+    for {set b 0} {$b < 8} {incr b} {
+        set low [expr {$b == 3 ? 1.6 : 1.3}]
+        dict set signals v(xdut.dl$b) [list 0 $H]
+        dict set signals v(xdut.dlb$b) [list 0 $H 5.4 $H 6.4 $low 10.4 $low 10.5 $H]
+        set start [expr {$b == 5 ? 7.0 : 6.5}]
+        dict set signals v(dout$b) [list 0 0 $start 0 [expr {$start + 0.1}] $H]
+        set end [expr {$b == 2 ? 16.0 : 15.6}]
+        dict set signals v(xdut.xslice$b.xcol.xcell15.q) [list 0 $H 15.4 $H $end 0]
+    }
+    foreach {name points} $args {
+        dict set signals $name $points
+    }
+    set names [linsert [dict keys $signals] 0 time]
+    set columns [lrepeat [llength $names] {}]
+    for {set i 0} {$i <= 2500} {incr i} {
+        set t [expr {$i * 0.01}]
+        lset columns 0 end+1 [expr {$t * 1e-9}]
+        set c 1
+        foreach name [dict keys $signals] {
+            lset columns $c end+1 [pwl_at [dict get $signals $name] $t]
+            incr c
+        }
+    }
+    return [dict create names $names columns $columns]
+}
+
+set timing_accesses {
+    {r 1 5.0 14.75 30 0xff 1}
+    {w 2 15.0 24.75 30 0x00 1}
+}
+set timing_table [synthetic_timing]
+
+case timing_known_answers {
+    set figures [timing::figures [timing::measure $timing_table $timing_accesses 1.8]]
+    expect_near [dict get $figures access_ns] 2.05 0.002 "access"
+    expect_near [dict get $figures split_mv] 130.0 0.5 "split"
+    expect_near [dict get $figures write_ns] 0.35 0.002 "write"
+    expect_near [dict get $figures margin_pre_wl_ns] 0.12 0.002 "pre_n to word line"
+    expect_near [dict get $figures margin_wl_sae_ns] 0.66 0.002 "word line to sae"
+    expect_near [dict get $figures margin_wl_pre_ns] 0.22 0.002 "word line off to pre_n"
+    expect_near [dict get $figures margin_bs_open_ns] 0.47 0.002 "bs off to latch open"
+    expect_near [dict get $figures latch_close_ns] 0.1 0.002 "latch gate closing, later of two"
+}
+
+case timing_swapped_sign {
+    # dl falls instead of dlb in a read of 1: the split counts against the data
+    set table [synthetic_timing v(xdut.dl3) {0 1.8 5.4 1.8 6.4 1.3} v(xdut.dlb3) {0 1.8}]
+    set figures [timing::figures [timing::measure $table $::timing_accesses 1.8]]
+    if {[dict get $figures split_mv] >= 0} {
+        error "split of a wrong-way read is [dict get $figures split_mv] mV, not negative"
+    }
+}
+
+case timing_swapped_edge {
+    # reading 0x00 where dout rises: no falling edge to time, so no figure
+    set accesses {{r 1 5.0 14.75 30 0x00 1}}
+    expect_error {timing::measure $::timing_table $accesses 1.8} "*never crosses*" "dout rises, read expects a fall"
+}
+
+case timing_worst_both_orders {
+    # the slow bit first, then last: the worst is the same
+    foreach slow {0 7} {
+        set table [synthetic_timing v(dout5) {0 0 6.5 0 6.6 1.8} v(dout$slow) {0 0 7.4 0 7.5 1.8}]
+        set figures [timing::figures [timing::measure $table $::timing_accesses 1.8]]
+        expect_near [dict get $figures access_ns] 2.45 0.002 "access with bit $slow slowest"
+    }
+}
+
+case timing_no_measured_access {
+    expect_error {timing::measure $::timing_table {{r 1 5.0 14.75 30 0xff 0}} 1.8} "*no access*" "nothing measured"
+}
+
+case timing_missing_signal {
+    set table [dict create names {time v(clk)} columns {{0 1e-9} {0 1.8}}]
+    expect_error {timing::measure $table $::timing_accesses 1.8} "*" "missing signals"
+}

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while building the macro: what failed, its cause and its fix.
+Figures are from the schematic unless an entry says otherwise.
+
+## Bitcell
+
+- **Cell leakage at ff_hot.** The first cell, with a 0.42/0.15 pull-up, leaked about 3.7 nA at
+  ff_hot against a budget of about 1 nA a cell. The off pfet dominates, because the kit's
+  pfet_01v8 at l=0.15 leaks tens of nA per um at ff and 85 C. The pull-up is now 0.42/0.25,
+  which leaks about 47 pA and cost read SNM little (311 to 291 mV at nfast_hot).
+- **SNM lobe search.** The first snm bench anchored each lobe on the middle crossing of the
+  butterfly. A weak cell crosses five times, with a small inverted eye in the middle, and the
+  bench read 0 mV. Each lobe is now the largest gap on its own side of the diagonal, and both
+  curves must swing at least half of vdd and change sign at both tails, or no figure is printed.
+- **Planted ratio fault not caught.** A cell with its pull-down as narrow as the access device
+  (ratio 1) still reads 180 mV at nfast_hot and more elsewhere, so the plan's fault would not
+  fail read_snm. Swapped widths (access 0.84, pull-down 0.42) read 68 mV. The fault is not
+  built yet and needs another slip.
+
+## Row decoder and word line driver
+
+- **Decoder leakage.** With every pfet at l=0.15, the decoder drew 1.46 uA and the 32 word line
+  drivers 3.1 uA at ff_hot with bs low, against a 500 nA stretch target for the whole macro.
+  Every pfet there is now l=0.2, which leaks about 0.1 nA each for about 22% less drive.
+- **Word line fall after the longer pfets.** The local word line then fell in 0.276 ns at ss_cold,
+  over the 0.25 ns target, because the bs pfet of the NAND2 was too weak to pull its output up.
+  It was widened from 0.64 to 1.0 um, and the fall is 0.197 ns.
+- **Glitch on a global row select.** On a 0 to 15 address step, row 3 glitched to 450 mV at tt
+  with the first sizing, because the complement path is one inverter deeper. With the l=0.2
+  pfets the glitch is 13 to 213 mV. It is harmless, because the decoder settles while bs is low.
+
+## Control logic and netlist
+
+- **Hierarchy lost in synthesis.** read_slang elaborated ctrl_edges into sram_ctrl, so the kept
+  module was gone. It now runs with --keep-hierarchy, and the module survives as a subcircuit.
+- **Input latches mapped to isolation latches.** dfflibmap chose sky130_fd_sc_hd__lpflow_inputisolatch_1
+  for the input latches. lpflow cells are now excluded, and the latches are dlxtp_1.
+- **Netlist typed out with one module.** The SPICE netlister matched modules with a lazy regular
+  expression, which Tcl made greedy because the first quantifier was greedy, so sram_ctrl's
+  instances landed in ctrl_edges and ngspice found no sram_ctrl. Modules are now split on
+  endmodule.
+
+## Benches
+
+- **Stray figures.** A meas in a .control block prints `name = value`, which the sign-off takes
+  as a figure. Intermediate measures are now sent to /dev/null or named so that no row reads them.
+- **Measure levels from an unsaved node.** The word line bench took half the supply from v(vdd),
+  which was not saved, and every measure failed. The guard printed a message and no stale figure,
+  and v(vdd) is now saved.
+- **Node names in wrdata.** ngspice heads a node's column with its bare name, not v(name), and
+  the timing script found no v(clk). The waveform reader now also looks a node up by its bare
+  name.
