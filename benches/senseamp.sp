@@ -79,6 +79,8 @@ cdlb dlb 0 {25f*wire}
 xamplifier dl dlb sae dout vdd 0 sense_amp
 xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 {15f*wire}
+
+* OTHER SEVEN BITS ON SAE
 vspare spare 0 {vdd - 0.1}
 xspare_amplifier1 vdd spare sae spare_out1 vdd 0 sense_amp
 xspare_amplifier2 vdd spare sae spare_out2 vdd 0 sense_amp
@@ -110,6 +112,8 @@ xprecharge bl blb pre_n vdd precharge
 cbl bl 0 {12f*wire}
 cblb blb 0 {12f*wire}
 xcell bl blb wl vdd 0 bitcell
+
+* OTHER SEVEN BITS ON WEN
 rspare spare_line vdd 10k
 xspare_driver1 spare_line spare_line 0 wen vdd 0 write_driver
 xspare_driver2 spare_line spare_line 0 wen vdd 0 write_driver

@@ -11,8 +11,8 @@ xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * channels keep it below the pair's own share.
 xlatch_nleft latch_left latch_right drain_left vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=6.29 $ 1.5 um2 for matching, short enough for 0.7 ns
 xlatch_nright latch_right latch_left drain_right vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=6.29 $ 1.5 um2 for matching, short enough for 0.7 ns
-xlatch_pleft latch_left latch_right vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2 for matching
-xlatch_pright latch_right latch_left vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2 for matching
+xlatch_pleft latch_left latch_right vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the latch still regenerates at ss_cold
+xlatch_pright latch_right latch_left vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the latch still regenerates at ss_cold
 
 * PRECHARGE WHILE SAE IS LOW
 * Only the latch nodes are precharged. The pair's drains charge to a threshold

@@ -30,6 +30,29 @@ Figures are from the schematic unless an entry says otherwise.
   with the first sizing, because the complement path is one inverter deeper. With the l=0.2
   pfets the glitch is 13 to 213 mV. It is harmless, because the decoder settles while bs is low.
 
+## Sense amplifier and write driver
+
+- **Offset that followed the last decision.** With the NAND set-reset latch on the latch nodes,
+  the amplifier showed about 30 mV of offset with no mismatch, and its sign followed the
+  previous decision, because a NAND input's capacitance depends on its state. Two equal
+  inverter stages now sit between the latch nodes and the NAND latch.
+- **Offset sigma of 28 mV.** With latch nfets of 1/0.15, their mismatch reached the input almost
+  undivided, because the pair's drains fall within tens of picoseconds. The latch nfets are now
+  3/0.5.
+- **Precharged pair drains.** Precharging the pair's drains to vdd let the latch nfets' mismatch
+  through (15.7 mV sigma against 11.8 mV without), so only the latch nodes are precharged.
+- **Dead ends.** A wider short pair (8/0.15) raised the offset to 26 mV. A current-limited tail
+  (0.42/0.5) took 1.16 ns and its offset search failed. A 4/0.15 tail stopped dout following the
+  firings at ss_cold, for a reason not found. The tail is 2/0.15.
+- **Latch stuck at ss_cold.** With latch pfets of 2/0.3, both latch nodes sat near 0.6 V for
+  over 8 ns near the offset at ss_cold, and no sample gave a figure. Vtn plus |Vtp| is close to
+  vdd there and only subthreshold regeneration was left. The latch pfets are 2/0.15.
+- **Search near the threshold.** Trials close to the offset did not resolve in 1.8 ns, so each
+  test firing in the offset bench now lasts 8 ns.
+- **Slow write from a weak wen.** With wen on a buf_2 and eight drivers, the cell flipped
+  1.29 ns after the word line at ss_cold, and wider pull-downs made it worse by loading wen.
+  wen is driven by an and4_4, and the flip is 0.62 ns with 2 um pull-downs.
+
 ## Control logic and netlist
 
 - **Hierarchy lost in synthesis.** read_slang elaborated ctrl_edges into sram_ctrl, so the kept
@@ -51,3 +74,13 @@ Figures are from the schematic unless an entry says otherwise.
 - **Node names in wrdata.** ngspice heads a node's column with its bare name, not v(name), and
   the timing script found no v(clk). The waveform reader now also looks a node up by its bare
   name.
+
+## Run time
+
+- **Set-up and cycle cost of a whole-macro run.** The power deck cut to its 21 clock cycles (20
+  accesses and one idle) was run at tt with ngspice's rusage while four other simulations shared
+  the 8 cores. Set-up took 285 s (224 s of subcircuit and parameter expansion, 61 s of parsing)
+  and the transient 170 s of CPU for 2,922 time points, which is about 8 s a cycle and 58 ms a
+  point. The full MATS++ march at tt, with a 100 ps step limit, then took 26.4 minutes, near the
+  30-minute limit of a sign-off run. The march's step limit is now 250 ps, which is enough to
+  check data and leaves timing to the timing bench's 20 ps.

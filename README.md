@@ -1,0 +1,108 @@
+# drusram
+
+drusram is a 256-bit synchronous SRAM macro on SKY130, organised as 32 words of 8 bits. It is
+built from 6T cells with divided word lines and serves as a line buffer at a 100 MHz pixel
+clock beside an image sensor's column readout. It runs from 1.62 to 1.98 V over -40 to 85 C
+and uses only nfet_01v8 and pfet_01v8 in its analog blocks.
+
+The array has 16 rows of 16 columns. Columns 0 to 7 form block 0 and hold the even words,
+columns 8 to 15 form block 1 and hold the odd words, so addr[0] picks the block and addr[4:1]
+the row. Each local word line is the AND of a global row select and a block select, so an
+access drives the eight cells of one word only.
+
+```
+  clk cs we addr[4:0] din[7:0]
+             |
+   +---------v---------------------------+
+   | sram_ctrl (sky130_fd_sc_hd cells)    |
+   | input latches, kept ctrl_edges:      |
+   | pre_n, bs[1:0], col_sel, wen, sae    |
+   +--+--------+---------------------+----+
+      | ra     | bs0, bs1            | pre_n col_sel wen sae din_q
+  +---v-------+|                     |
+  |row_decoder| gwl[15:0]            |
+  +---+-------+                      |
+  32 wl_driver (gwl AND bs)          |
+      |             |                |
+  +---v------+  +---v------+         |
+  | block 0  |  | block 1  |         |
+  | 8 colslice  | 8 column |         |
+  +---+------+  +---+------+         |
+      +---- dl/dlb per bit ----------+
+      write_driver, sense_amp (in each colslice)
+      |
+  dout[7:0]
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | the rising edge starts an access |
+| cs | in | selects the macro for the cycle |
+| we | in | 1 writes, 0 reads |
+| addr[4:0] | in | word address, addr[0] picks the block |
+| din[7:0] | in | write data |
+| dout[7:0] | out | read data, held until the next read |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+cs, we, addr and din are held by latches that are transparent in the clock's low phase and close
+at the rising edge. The macro has no reset. dout is undefined after power-up until the first
+read, and it holds through writes and deselected cycles.
+
+## Cycle
+
+In the low phase the bitlines are precharged and equalised, both column muxes of every bit
+conduct, and the row decoder settles on the latched address. At the rising edge the latches
+close and pre_n rises. Only then does the addressed block's bs rise, which opens one local word
+line, with wen in a write. In a read, sae fires after a chain of kit delay cells from the same
+edge. At the falling edge bs, wen and sae fall first, then pre_n falls, and the latches reopen
+only once bs is low. This order lives in kit cells instantiated by name in the module
+ctrl_edges, so synthesis keeps it as written.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with
+junction areas and estimated wire loads. The run that made each one is named.
+
+RESULTS_TABLE
+
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs `signoff` (the project's sign-off tool), ngspice, Yosys with read_slang,
+tclsh and the SKY130 kit under `$PDK_ROOT` (sky130A). Only a run whose last line is
+SIGNOFF PASS is signed off. While rows are pending, `signoff run` ends with SIGNOFF OPEN.
+
+Run the march at typical and print its bit errors and access time:
+
+```
+make march
+```
+
+Build everything from source, run the unit tests, run `signoff run` on every configuration in
+`signoff/`, and print the pending list:
+
+```
+make check
+```
+
+`make march-full` runs March C- over both backgrounds at tt. It is too long for CI, and its
+result is recorded below.
+
+## Files
+
+| path | content |
+|---|---|
+| spice/ | one subcircuit a file: bitcell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, colslice and drusram |
+| rtl/ | sram_ctrl (input latches) and ctrl_edges (kept kit cells that order the edges) |
+| benches/ | ngspice decks: march, timing, snm, sa_offset, power, and the block benches column, senseamp and wordline |
+| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder and stimuli, and the post scripts that measure the march and timing runs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts (`tclsh tests/run.tcl`) |
+| doc/ | the design review table and the design failures met so far |
+
+spice/drusram.spice, spice/row_decoder.spice and the stimulus files in benches/ are generated
+by the Tcl scripts in scripts/. `make generated` checks that each committed copy matches its
+generator.
