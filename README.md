@@ -65,7 +65,36 @@ ctrl_edges, so synthesis keeps it as written.
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with
 junction areas and estimated wire loads. The run that made each one is named.
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/drusram.toml -j 6` on 2026-12-24 at commit
+e20cf75, all on the schematic. Worst is over the row's corners.
+
+| row | limit | worst | corner of the worst |
+|---|---|---|---|
+| march, MATS++ bit errors (tt and every corner) | 0 | 0 | all five |
+| read access, clk to dout | 4.0 ns | 2.56 ns | nfast_hot |
+| bitline split at sae | 100 mV | 333 mV | ss_cold |
+| write, word line to cell node | 1.5 ns | 0.23 ns | ss_cold |
+| read SNM | 150 mV | 291 mV | nfast_hot |
+| sense amplifier offset sigma, 30 samples | 12 mV | 9.7 mV | tt |
+| average power at 100 MHz | 0.6 mW | 0.35 mW | tt |
+| standby leakage (stretch) | 500 nA | 1,781 nA, missed | ff_hot |
+| read access (stretch) | 3.0 ns | 2.56 ns | nfast_hot |
+
+The timing bench of the same run gives these figures at each corner (ns, and mV for the split).
+The margins are the edge order that ctrl_edges builds, and latch_close is the part of the hold
+time inside the macro, from clk at 50% to the latch gate at 50%.
+
+| corner | access | split | write | pre_n to wl | wl to sae | wl off to pre_n | bs off to latch open | latch_close |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.92 | 1791 | 0.149 | 0.29 | 0.74 | 0.51 | 0.89 | 0.067 |
+| ss_cold | 2.04 | 333 | 0.229 | 0.49 | 0.19 | 1.12 | 1.71 | 0.105 |
+| ff_hot | 1.43 | 1901 | 0.108 | 0.20 | 0.52 | 0.31 | 0.59 | 0.049 |
+| nfast_hot | 2.56 | 1631 | 0.169 | 0.36 | 1.08 | 0.67 | 1.17 | 0.074 |
+| nslow_cold | 2.31 | 1589 | 0.213 | 0.40 | 0.85 | 0.70 | 1.13 | 0.091 |
+
+The model, the logic bench, the flow and the drawn slice are not built yet, so their rows are
+open, and the access, split and write rows are judged on the schematic until the slice is
+extracted.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
