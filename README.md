@@ -117,8 +117,12 @@ Build everything from source, run the unit tests, run `signoff run` on every con
 make check
 ```
 
-`make march-full` runs March C- over both backgrounds at tt. It is too long for CI, and its
-result is recorded below.
+`make march-full` runs March C- over both backgrounds at tt. It is too long for CI, so its
+result is recorded here.
+
+| date | corner | pattern | result | run |
+|---|---|---|---|---|
+| 2026-12-24 | tt | March C-, 0x55 and 0xAA backgrounds, 640 accesses | 0 bit errors | `signoff sim signoff/drusram.toml march_full --corner tt` on the circuit of commit e20cf75, schematic, 70 minutes of wall time on a shared machine |
 
 ## Files
 

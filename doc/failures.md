@@ -84,3 +84,6 @@ Figures are from the schematic unless an entry says otherwise.
   point. The full MATS++ march at tt, with a 100 ps step limit, then took 26.4 minutes, near the
   30-minute limit of a sign-off run. The march's step limit is now 250 ps, which is enough to
   check data and leaves timing to the timing bench's 20 ps.
+- **Whole CI run.** `.ci/run` on a clean clone of commit db5831b took 28.4 minutes on the 8-core
+  machine with `signoff run -j 6` (2026-12-24), within the 45-minute budget. March C- over both
+  backgrounds at tt took 70 minutes on its own, so it stays a make target.
