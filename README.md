@@ -34,32 +34,6 @@ access drives the eight cells of one word only.
   dout[7:0]
 ```
 
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| clk | in | the rising edge starts an access |
-| cs | in | selects the macro for the cycle |
-| we | in | 1 writes, 0 reads |
-| addr[4:0] | in | word address, addr[0] picks the block |
-| din[7:0] | in | write data |
-| dout[7:0] | out | read data, held until the next read |
-| vdd, vss | supply | 1.62 to 1.98 V |
-
-cs, we, addr and din are held by latches that are transparent in the clock's low phase and close
-at the rising edge. The macro has no reset. dout is undefined after power-up until the first
-read, and it holds through writes and deselected cycles.
-
-## Cycle
-
-In the low phase the bitlines are precharged and equalised, both column muxes of every bit
-conduct, and the row decoder settles on the latched address. At the rising edge the latches
-close and pre_n rises. Only then does the addressed block's bs rise, which opens one local word
-line, with wen in a write. In a read, sae fires after a chain of kit delay cells from the same
-edge. At the falling edge bs, wen and sae fall first, then pre_n falls, and the latches reopen
-only once bs is low. This order lives in kit cells instantiated by name in the module
-ctrl_edges, so synthesis keeps it as written.
-
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with
@@ -97,6 +71,32 @@ open, and the access, split and write rows are judged on the schematic until the
 extracted.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | the rising edge starts an access |
+| cs | in | selects the macro for the cycle |
+| we | in | 1 writes, 0 reads |
+| addr[4:0] | in | word address, addr[0] picks the block |
+| din[7:0] | in | write data |
+| dout[7:0] | out | read data, held until the next read |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+cs, we, addr and din are held by latches that are transparent in the clock's low phase and close
+at the rising edge. The macro has no reset. dout is undefined after power-up until the first
+read, and it holds through writes and deselected cycles.
+
+## Cycle
+
+In the low phase the bitlines are precharged and equalised, both column muxes of every bit
+conduct, and the row decoder settles on the latched address. At the rising edge the latches
+close and pre_n rises. Only then does the addressed block's bs rise, which opens one local word
+line, with wen in a write. In a read, sae fires after a chain of kit delay cells from the same
+edge. At the falling edge bs, wen and sae fall first, then pre_n falls, and the latches reopen
+only once bs is low. This order lives in kit cells instantiated by name in the module
+ctrl_edges, so synthesis keeps it as written.
 
 ## Running it
 
