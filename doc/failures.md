@@ -1,7 +1,12 @@
 # Design failures
 
 Each entry is a failure met while building the macro: what failed, its cause and its fix.
-Figures are from the schematic unless an entry says otherwise.
+Every figure is from the schematic. In the block entries a figure comes from that block's own
+bench (snm, column, wordline, senseamp or sa_offset) run with `signoff sim` at the corner
+named, while the block was being sized on 2026-12-24, so it describes the sizing of its day and
+not the committed circuit. The leakage figures of a single cell, of the decoder and of the word
+line drivers come from scratch operating-point decks that are not in the tree. The run-time
+entries name their own runs.
 
 ## Bitcell
 
