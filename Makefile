@@ -5,15 +5,14 @@ JOBS ?= 8
 export TMPDIR ?= /tmp
 SHELL := /bin/bash
 
-GENERATED := spice/drusram.spice spice/row_decoder.spice \
-	benches/march_stim.sp benches/march_accesses.txt \
-	benches/march_full_stim.sp benches/march_full_accesses.txt \
-	benches/timing_stim.sp benches/timing_accesses.txt \
-	benches/power_stim.sp benches/power_accesses.txt
+GENERATED := spice/drusram.spice spice/row_decoder.spice
+STIM := build/stim
+STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp
 
-.PHONY: all ctrl test generated check signoff pending march march-full clean
+.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full clean
 
-all: ctrl
+all: ctrl stimuli
 
 # CONTROL LOGIC
 build/sram_ctrl.v: rtl/sram_ctrl.sv rtl/ctrl_edges.sv scripts/synth.tcl
@@ -27,33 +26,51 @@ build/spice/sram_ctrl.spice: build/sram_ctrl.v scripts/v2spice.tcl
 
 ctrl: build/spice/sram_ctrl.spice
 
-# GENERATED NETLIST AND STIMULI
+# STIMULI
+# Typed out into build/ before any bench runs. March C- shares the march deck,
+# which make copies with the other stimulus.
+$(STIM)/march_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< mats $@ $(STIM)/march_accesses.txt
+
+$(STIM)/march_full_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< marchc $@ $(STIM)/march_full_accesses.txt
+
+$(STIM)/timing_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< timing $@ $(STIM)/timing_accesses.txt
+
+$(STIM)/power_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< power $@ $(STIM)/power_accesses.txt
+
+$(STIM)/march_full.sp: benches/march.sp
+	@mkdir -p $(STIM)
+	sed -e '1s/.*/* drusram march_full: March C- over both backgrounds, the march deck with its own stimulus (written by make)/' \
+	    -e 's|build/stim/march_stim.sp|build/stim/march_full_stim.sp|' $< > $@
+
+stimuli: $(STIMULI)
+
+# GENERATED NETLISTS
 # Each is committed; this rebuilds them in build/ and fails where a committed copy differs.
 generated:
 	@mkdir -p build/generated
 	tclsh scripts/gen_drusram.tcl build/generated/drusram.spice
 	tclsh scripts/gen_row_decoder.tcl build/generated/row_decoder.spice
-	tclsh scripts/stimulus.tcl mats build/generated/march_stim.sp build/generated/march_accesses.txt
-	tclsh scripts/stimulus.tcl marchc build/generated/march_full_stim.sp build/generated/march_full_accesses.txt
-	tclsh scripts/stimulus.tcl timing build/generated/timing_stim.sp build/generated/timing_accesses.txt
-	tclsh scripts/stimulus.tcl power build/generated/power_stim.sp build/generated/power_accesses.txt
 	@for f in $(GENERATED); do cmp -s $$f build/generated/$$(basename $$f) || { echo "$$f differs from its generator's output"; exit 1; }; done
 	@echo "generated files match their generators"
 
 regenerate:
 	tclsh scripts/gen_drusram.tcl spice/drusram.spice
 	tclsh scripts/gen_row_decoder.tcl spice/row_decoder.spice
-	tclsh scripts/stimulus.tcl mats benches/march_stim.sp benches/march_accesses.txt
-	tclsh scripts/stimulus.tcl marchc benches/march_full_stim.sp benches/march_full_accesses.txt
-	tclsh scripts/stimulus.tcl timing benches/timing_stim.sp benches/timing_accesses.txt
-	tclsh scripts/stimulus.tcl power benches/power_stim.sp benches/power_accesses.txt
 
 # TESTS
 test:
 	tclsh tests/run.tcl
 
 # SIGN-OFF
-signoff: ctrl
+signoff: ctrl stimuli
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -62,7 +79,7 @@ pending:
 
 # Build, unit tests, every configuration's sign-off, then the pending list. The
 # tests' closing line is printed again last, as the run's summary.
-check: ctrl generated
+check: ctrl stimuli generated
 	@mkdir -p build
 	@tclsh tests/run.tcl | tee build/tests.log; test $${PIPESTATUS[0]} -eq 0
 	@status=0; for config in signoff/*.toml; do \
@@ -74,11 +91,11 @@ check: ctrl generated
 	exit $$status
 
 # DESIGN RUNS
-march: ctrl
+march: ctrl stimuli
 	signoff sim $(CONFIG) march --corner tt
 	signoff sim $(CONFIG) timing --corner tt
 
-march-full: ctrl
+march-full: ctrl stimuli
 	signoff sim $(CONFIG) march_full --corner tt
 
 clean:

@@ -1,10 +1,9 @@
 * drusram power: 20 cycles of alternating writes and reads at 100 MHz, then the clock stopped low with cs low
 .include $ROOT/build/spice/sram_ctrl.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/colslice.spice
 .include $ROOT/spice/drusram.spice
 .include $ROOT/benches/harness.sp
-.include $ROOT/benches/power_stim.sp
+.include $ROOT/build/stim/power_stim.sp
 
 .option klu
 .csparam vdd_v={vdd}

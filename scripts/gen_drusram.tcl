@@ -1,8 +1,12 @@
 # Types out spice/drusram.spice, the macro's top level: a regular netlist of
-# 32 word line drivers, 8 column slices and 8 plain columns around the control.
+# 32 word line drivers, block 0 (eight drawn column slices) and 8 plain columns
+# around the control.
 
 set rows 16
 set bits 8
+
+# bitline wire of one drawn column, until the extraction gives it
+set bitline_wire 12f
 set out [open [lindex $argv 0] w]
 
 proc seq {prefix count} {
@@ -37,8 +41,13 @@ foreach block {0 1} {
 }
 
 puts $out "\n* BLOCK 0, even words, with the write drivers and sense amplifiers"
+puts $out "xblock0 [seq bl $bits] [seq blb $bits] [seq dl $bits] [seq dlb $bits] pre_n col_sel0 col_sel_n0 [seq lwl0_ $rows] [seq din_q $bits] wen sae [seq dout $bits] vdd vss block0"
+
+puts $out "\n* BLOCK 0 BITLINES ABOVE NOMINAL WIRE"
+puts $out "* block0 is extracted once at nominal, so only the wire corner's excess is added here."
 for {set b 0} {$b < $bits} {incr b} {
-    puts $out "xslice$b dl$b dlb$b pre_n col_sel0 col_sel_n0 [seq lwl0_ $rows] din_q$b wen sae dout$b vdd vss colslice"
+    puts $out "cbl$b bl$b vss {max(wire - 1, 0) * $bitline_wire}"
+    puts $out "cblb$b blb$b vss {max(wire - 1, 0) * $bitline_wire}"
 }
 
 puts $out "\n* BLOCK 1, odd words"

@@ -9,6 +9,7 @@
 #   margin_wl_pre_ns word line falling at 10% to pre_n falling at 90%
 #   margin_bs_open_ns bs falling at 10% to latch_open rising at 10%
 #   latch_close_ns   clk rising at 50% to latch_open falling at 50%, the inner part of hold
+#   access_block, split_block, write_block: block of the worst access, split and write
 # Usage: tclsh timing_post.tcl ACCESSES ?WAVES? ?VDD?  (defaults: $SIGNOFF_DIR/timing.txt, $SIGNOFF_VDD)
 
 source [file join [file dirname [info script]] wave.tcl]
@@ -19,17 +20,35 @@ namespace eval timing {
     variable rows 16
 }
 
-# Word w sits in block w%2, row w/2. Block 0 is the column slices, block 1 the plain columns.
+# Word w sits in block w%2, row w/2. Block 0 is the drawn slices, block 1 the plain columns.
 proc timing::word_line {word} {
     return "v(xdut.lwl[expr {$word % 2}]_[expr {$word / 2}])"
 }
 
+# A cell node of block 0 has two names. The schematic keeps the hierarchy
+# (xblock0.xslice3.xcell15.q), while block0's flat extraction joins the path
+# with underscores and signoff leaves that name as it is, because block0 sits
+# inside drusram rather than in the deck.
 proc timing::cell_node {word bit} {
     set row [expr {$word / 2}]
     if {$word % 2 == 0} {
-        return "v(xdut.xslice$bit.xcol.xcell$row.q)"
+        return [list "v(xdut.xblock0.xslice$bit.xcell$row.q)" "v(xdut.xblock0.xslice${bit}_xcell${row}_q)"]
     }
-    return "v(xdut.xcol$bit.xcell$row.q)"
+    return [list "v(xdut.xcol$bit.xcell$row.q)"]
+}
+
+# The one name of a node that the waveform holds.
+proc timing::probe {table names} {
+    set found {}
+    foreach name $names {
+        if {![catch {wave::column $table $name}]} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        error "waveform holds [llength $found] of the names [join $names {, }] for one node"
+    }
+    return [lindex $found 0]
 }
 
 proc timing::direction {data bit} {
@@ -42,7 +61,8 @@ proc timing::measure {table accesses vdd} {
     set half [expr {$vdd / 2}]
     set low [expr {0.1 * $vdd}]
     set high [expr {0.9 * $vdd}]
-    set result [dict create access {} split {} write {} pre_wl {} wl_sae {} wl_pre {} bs_open {} latch_close {}]
+    set result [dict create access {} split {} write {} pre_wl {} wl_sae {} wl_pre {} bs_open {} latch_close {} \
+        access_block {} split_block {} write_block {}]
     set measured 0
     foreach access $accesses {
         lassign $access op cycle edge strobe word data flag
@@ -55,7 +75,8 @@ proc timing::measure {table accesses vdd} {
         set t_clk [wave::cross $table v(clk) $half rise [expr {$edge - 0.5e-9}] $end]
         set t_clk_fall [wave::cross $table v(clk) $half fall $t_clk $end]
         set wl [word_line $word]
-        set bs "v(xdut.bs[expr {$word % 2}])"
+        set block [expr {$word % 2}]
+        set bs "v(xdut.bs$block)"
 
         set t_pre_up [wave::cross $table v(xdut.pre_n) $high rise [expr {$t_clk - 0.5e-9}] $end]
         set t_wl_start [wave::cross $table $wl $low rise $t_clk $end]
@@ -78,17 +99,20 @@ proc timing::measure {table accesses vdd} {
                 set dir [direction $data $b]
                 set t_out [wave::cross $table "v(dout$b)" $half $dir $t_clk $end]
                 dict lappend result access [expr {$t_out - $t_clk}]
+                dict lappend result access_block $block
                 set split [expr {[wave::at $table "v(xdut.dl$b)" $t_sae] - [wave::at $table "v(xdut.dlb$b)" $t_sae]}]
                 if {$dir eq "fall"} {
                     set split [expr {-$split}]
                 }
                 dict lappend result split $split
+                dict lappend result split_block $block
             }
         } else {
             for {set b 0} {$b < $bits} {incr b} {
-                set node [cell_node $word $b]
+                set node [probe $table [cell_node $word $b]]
                 set t_flip [wave::cross $table $node $half [direction $data $b] $t_wl_mid $end]
                 dict lappend result write [expr {$t_flip - $t_wl_mid}]
+                dict lappend result write_block $block
             }
         }
     }
@@ -103,12 +127,22 @@ proc timing::measure {table accesses vdd} {
     return $result
 }
 
+# Block (0 drawn, 1 schematic) of the worst value; the first such value on a tie.
+proc timing::worst_block {result key kind} {
+    set values [dict get $result $key]
+    set index [lsearch -exact -real $values [wave::worst $kind $values]]
+    return [lindex [dict get $result ${key}_block] $index]
+}
+
 proc timing::figures {result} {
     set ns 1e9
     return [list \
         access_ns [expr {[wave::worst max [dict get $result access]] * $ns}] \
         split_mv [expr {[wave::worst min [dict get $result split]] * 1e3}] \
         write_ns [expr {[wave::worst max [dict get $result write]] * $ns}] \
+        access_block [worst_block $result access max] \
+        split_block [worst_block $result split min] \
+        write_block [worst_block $result write max] \
         margin_pre_wl_ns [expr {[wave::worst min [dict get $result pre_wl]] * $ns}] \
         margin_wl_sae_ns [expr {[wave::worst min [dict get $result wl_sae]] * $ns}] \
         margin_wl_pre_ns [expr {[wave::worst min [dict get $result wl_pre]] * $ns}] \

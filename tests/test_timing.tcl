@@ -39,7 +39,7 @@ proc synthetic_timing {args} {
         set start [expr {$b == 5 ? 7.0 : 6.5}]
         dict set signals v(dout$b) [list 0 0 $start 0 [expr {$start + 0.1}] $H]
         set end [expr {$b == 2 ? 16.0 : 15.6}]
-        dict set signals v(xdut.xslice$b.xcol.xcell15.q) [list 0 $H 15.4 $H $end 0]
+        dict set signals v(xdut.xblock0.xslice$b.xcell15.q) [list 0 $H 15.4 $H $end 0]
     }
     foreach {name points} $args {
         dict set signals $name $points
@@ -107,4 +107,44 @@ case timing_no_measured_access {
 case timing_missing_signal {
     set table [dict create names {time v(clk)} columns {{0 1e-9} {0 1.8}}]
     expect_error {timing::measure $table $::timing_accesses 1.8} "*" "missing signals"
+}
+
+# NODE NAMES OF BLOCK 0, schematic and extracted
+proc rename_cells {table from to} {
+    set names {}
+    foreach name [dict get $table names] {
+        lappend names [string map [list $from $to] $name]
+    }
+    dict set table names $names
+    return $table
+}
+
+case timing_extracted_names {
+    # block0 extracted: xslice3.xcell15.q becomes xslice3_xcell15_q
+    set table $::timing_table
+    for {set b 0} {$b < 8} {incr b} {
+        set table [rename_cells $table "xslice$b.xcell15.q" "xslice${b}_xcell15_q"]
+    }
+    set figures [timing::figures [timing::measure $table $::timing_accesses 1.8]]
+    expect_near [dict get $figures write_ns] 0.35 0.002 "write on extracted names"
+}
+
+case timing_schematic_names {
+    expect_equal [timing::probe $::timing_table [timing::cell_node 30 2]] v(xdut.xblock0.xslice2.xcell15.q) "schematic name"
+}
+
+case timing_no_cell_name {
+    set table [rename_cells $::timing_table "xcell15.q" "xcell15.qq"]
+    expect_error {timing::measure $table $::timing_accesses 1.8} "*0 of the names*" "neither name in the waveform"
+}
+
+case timing_worst_block_both_orders {
+    foreach {values blocks expected} {
+        {1e-9 3e-9} {0 1} 1
+        {3e-9 1e-9} {0 1} 0
+    } {
+        set result [dict create access $values access_block $blocks]
+        expect_equal [timing::worst_block $result access max] $expected "slowest access in $values"
+        expect_equal [timing::worst_block $result access min] [expr {1 - $expected}] "fastest access in $values"
+    }
 }
