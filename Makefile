@@ -10,7 +10,7 @@ STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
 	$(STIM)/power_stim.sp $(STIM)/march_full.sp
 
-.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full clean
+.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full layout plot clean
 
 all: ctrl stimuli
 
@@ -51,6 +51,18 @@ $(STIM)/march_full.sp: benches/march.sp
 	    -e 's|build/stim/march_stim.sp|build/stim/march_full_stim.sp|' $< > $@
 
 stimuli: $(STIMULI)
+
+# LAYOUT
+# colslice and block0, drawn by Magic with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/gds/colslice.gds build/gds/block0.gds &: scripts/draw_colslice.tcl
+	@mkdir -p build/gds
+	@rm -f build/gds/colslice.gds build/gds/block0.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/draw_colslice.log 2>&1 || { tail -20 build/gds/draw_colslice.log; exit 1; }
+	@test -s build/gds/colslice.gds && test -s build/gds/block0.gds
+
+layout: build/gds/colslice.gds build/gds/block0.gds
 
 # GENERATED NETLISTS
 # Each is committed; this rebuilds them in build/ and fails where a committed copy differs.
