@@ -64,6 +64,12 @@ build/gds/colslice.gds build/gds/block0.gds &: scripts/draw_colslice.tcl
 
 layout: build/gds/colslice.gds build/gds/block0.gds
 
+# The slice's picture for the datasheet, committed
+doc/colslice.png: build/gds/colslice.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
+
+plot: doc/colslice.png
+
 # GENERATED NETLISTS
 # Each is committed; this rebuilds them in build/ and fails where a committed copy differs.
 generated:
