@@ -192,9 +192,14 @@ proc mirror {side x} {
     return [expr {$side eq "left" ? $x : $width - $x}]
 }
 
-proc rail {y} {
+# Lines that cross the whole slice stop exactly at its edges
+proc across {layer y half} {
     global width
-    hwire metal1 $y 0 $width 0.15
+    rect $layer 0 [expr {$y-$half}] $width [expr {$y+$half}]
+}
+
+proc rail {y} {
+    across metal1 $y 0.15
 }
 
 proc draw_array {} {
@@ -207,7 +212,7 @@ proc draw_array {} {
         }
         identify xcell$row
         set y [expr {$row % 2 == 0 ? $row*$cell_height + 0.73 : ($row+1)*$cell_height - 0.73}]
-        hwire metal1 $y 0 $width 0.115
+        across metal1 $y 0.115
         label_at wl$row metal1 [expr {$width/2}] $y
     }
 }
@@ -228,7 +233,7 @@ proc draw_precharge_and_mux {} {
     vwire locali [expr {$w-1.22}] -1.0 -0.55
     hwire locali -2.87 1.0 [expr {$w-1.0}]
     stack 3.5 -2.87
-    hwire metal3 -2.87 0 $w 0.15
+    across metal3 -2.87 0.15
     label_at pre_n metal3 1.8 -2.87
     mcon 0.78 -1.7
     via1 0.78 -1.7
@@ -244,7 +249,7 @@ proc draw_precharge_and_mux {} {
     fet colslice pfet [expr {$w-1.0}] -3.9 1.0 0.15 1 0 1
     hwire locali -4.72 1.0 [expr {$w-1.0}]
     stack 3.5 -4.72
-    hwire metal3 -4.72 0 $w 0.15
+    across metal3 -4.72 0.15
     label_at sel_n metal3 1.8 -4.72
 
     # mux n-channel pair, gates on sel
@@ -252,7 +257,7 @@ proc draw_precharge_and_mux {} {
     fet colslice nfet [expr {$w-1.0}] -6.0 1.0 0.15 1 0 1
     hwire locali -6.775 1.0 [expr {$w-1.0}]
     stack 3.5 -6.775
-    hwire metal3 -6.775 0 $w 0.15
+    across metal3 -6.775 0.15
     label_at sel metal3 1.8 -6.775
     rail -7.3
     rail_tap p 2.0 -7.3
@@ -281,7 +286,7 @@ proc draw_precharge_and_mux {} {
 proc draw_tracks {} {
     global width track_top track_pitch
     for {set k 0} {$k < 16} {incr k} {
-        hwire metal3 [expr {$track_top - $k*$track_pitch}] 0 $width 0.15
+        across metal3 [expr {$track_top - $k*$track_pitch}] 0.15
     }
 }
 
@@ -319,7 +324,7 @@ proc draw_write_driver {} {
     mcon 6.32 -21.75
     hwire locali -22.325 1.3 5.05
     stack 1.3 -22.325
-    hwire metal3 -22.325 0 $w 0.15
+    across metal3 -22.325 0.15
     label_at wen metal3 [expr {$w/2}] -22.325
     mcon 2.17 -23.6
     hwire metal1 -23.6 2.17 2.6 0.145
@@ -426,7 +431,7 @@ proc draw_sense_amp {} {
     hwire locali -33.0 2.8 5.7
     hwire locali -35.655 2.3 4.7
     stack 3.0 -35.655
-    hwire metal3 -35.655 0 $w 0.15
+    across metal3 -35.655 0.15
     label_at sae metal3 [expr {$w/2}] -35.655
     rail -36.35
     foreach x {0.68 1.98 5.02 6.32} { rail_tap n $x -36.35 }
