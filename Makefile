@@ -12,7 +12,7 @@ STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full layout plot clean
 
-all: ctrl stimuli
+all: ctrl stimuli layout
 
 # CONTROL LOGIC
 build/sram_ctrl.v: rtl/sram_ctrl.sv rtl/ctrl_edges.sv scripts/synth.tcl
@@ -88,7 +88,7 @@ test:
 	tclsh tests/run.tcl
 
 # SIGN-OFF
-signoff: ctrl stimuli
+signoff: ctrl stimuli layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -97,7 +97,7 @@ pending:
 
 # Build, unit tests, every configuration's sign-off, then the pending list. The
 # tests' closing line is printed again last, as the run's summary.
-check: ctrl stimuli generated
+check: ctrl stimuli generated layout
 	@mkdir -p build
 	@tclsh tests/run.tcl | tee build/tests.log; test $${PIPESTATUS[0]} -eq 0
 	@status=0; for config in signoff/*.toml; do \
@@ -109,11 +109,11 @@ check: ctrl stimuli generated
 	exit $$status
 
 # DESIGN RUNS
-march: ctrl stimuli
+march: ctrl stimuli layout
 	signoff sim $(CONFIG) march --corner tt
 	signoff sim $(CONFIG) timing --corner tt
 
-march-full: ctrl stimuli
+march-full: ctrl stimuli layout
 	signoff sim $(CONFIG) march_full --corner tt
 
 clean:

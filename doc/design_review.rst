@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults they could show. The table keeps each
 finding with its failing case, its severity, what was done about it and the run that covers it.
-A second round of cases, found later by reading the plan and the specification, is at the end.
+A second round of cases, found later by reading the plan and the specification, follows it,
+and a third round on corners, mismatch and the drawn slice is at the end.
 Where the covering part is not built yet, the table names its key in ``signoff/pending``.
 
 Findings of the first round
@@ -123,3 +124,95 @@ Cases of the second round
        and model must carry the larger hold, or one figure for each corner.
      - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
        every corner. The sweep itself is pending (``setup_hold_sweep``).
+
+Findings of the third round
+---------------------------
+
+One reviewer who had no part in the plan read the specification, the locked limits, the plan,
+the netlists and benches, the kit's Magic files and signoff's help, and hunted what breaks when
+the slice is drawn, extracted and put back, and when corners and mismatch are closed. Nothing
+was simulated by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - signoff extracts once at nominal, and a corner's cap setting moves only the kit's passive
+       models. Block 0's bitlines would stay nominal at the slow corners while block 1's
+       estimate grows by 11%, and ff transistors could not meet heavy wires on the extraction.
+     - serious
+     - The slice brings bl and blb out as ports. drusram hangs max(wire - 1, 0) times the
+       extracted bitline wire capacitance on each bitline of block 0, and block 1's bitline
+       estimate is that same figure. The timing bench prints which block gave each worst
+       figure.
+     - The access, split and write rows at ss_cold, nfast_hot and nslow_cold on block 0's
+       extraction, and the ff_hot crossing with wire = 1.11 (``make crossings``).
+   * - S2
+     - One slice is checked but eight are abutted. A word line that stops short of the slice
+       edge, or an n-well drawn inside it, passes the slice's own DRC and LVS and breaks the row.
+     - serious
+     - The layout script places the slice eight times as block0, which is checked on its own
+       and simulated in every whole-macro bench. The slice carries the data line tracks that
+       cross block 0.
+     - DRC and LVS of block0 in ``signoff/colslice.toml``.
+   * - S3
+     - A drain imbalance of the ABBA strip is a fixed offset that LVS merges away and the sigma
+       statistic removes, so the offset row never sees the drawn amplifier.
+     - serious
+     - Both drains of the strip get equal diffusion. A bench on the extracted slice records the
+       amplifier's offset with no mismatch against 2 mV.
+     - The recorded systematic-offset run on the extracted slice (README).
+   * - S4
+     - A 30-sample sigma of 9.7 mV has a 95% upper bound of 12.4 mV, over the 12 mV limit, and
+       the SNM's 3.5-sigma point was an extrapolation.
+     - serious
+     - The offset runs 300 samples. The SNM criterion, fixed before the run, is mean minus
+       4 sigma above zero, recorded beside the smallest sample with the extrapolation stated.
+     - ``make offset-mismatch`` and ``make snm-mismatch``, recorded in the README.
+   * - S5
+     - The timing measurement named a cell node by its schematic path, which the extraction of
+       block 0 renames, so access, split and write would go missing at every corner.
+     - serious
+     - The timing post script looks for the node under both names, and fails when the waveform
+       holds neither or both.
+     - The unit tests ``timing_schematic_names``, ``timing_extracted_names`` and
+       ``timing_no_cell_name``.
+   * - M1
+     - One slice driven by a word line driver sized for eight flatters slice_write, because
+       wen's load alone moved a write from 0.62 to 1.29 ns.
+     - minor
+     - The slice bench drives eight extracted slices.
+     - ``slice_write`` in ``signoff/colslice.toml``.
+   * - M2
+     - The 10 fF estimates on the control lines stay while block 0's extraction carries their run
+       across it, which delays sae and flatters the word line to sae margin.
+     - minor
+     - Only the part outside block 0 stays an estimate.
+     - ``spice/drusram.spice`` and its generator.
+   * - M3
+     - One crossing repeated a corner.
+     - minor
+     - Six distinct crossings, run on the whole-macro timing bench and each block bench.
+     - ``make crossings``, recorded in the README.
+   * - M4
+     - A capacitance-only extraction cannot show the word line's poly resistance.
+     - minor
+     - Word lines run in metal and strap the poly gates.
+     - The layout script.
+   * - M5
+     - Two plain devices in place of the fingers would merge and pass LVS.
+     - minor
+     - The planted case wires one finger of the pair to the other input.
+     - The fault ``slice_pair`` on the LVS of colslice.
+   * - M6
+     - Extraction adds coupling capacitors to every whole-macro run, and a march corner already
+       took most of the CI time.
+     - minor
+     - An extracted march at tt is timed before the slice goes into every bench.
+     - The timed run in ``doc/failures.md`` under run time.

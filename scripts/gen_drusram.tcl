@@ -5,8 +5,17 @@
 set rows 16
 set bits 8
 
-# bitline wire of one drawn column, until the extraction gives it
-set bitline_wire 12f
+# EXTRACTED WIRE
+# Sums of the capacitors to each net in block0's extraction (signoff extract
+# signoff/colslice.toml block0, 2026-12-25, at nominal). Block 1 is the same
+# column drawn again, so its word lines and the control lines that cross it
+# carry the same figures as estimates.
+set bitline_wire 14.9f
+set word_line_wire 11.9f
+array set crossing_wire {pre_n 15.9f col_sel 17.0f col_sel_n 15.5f}
+
+# route from sram_ctrl to the edge of the array, about 30 um of metal
+set route_wire 3f
 set out [open [lindex $argv 0] w]
 
 proc seq {prefix count} {
@@ -22,9 +31,18 @@ puts $out ".subckt drusram clk cs we [seq addr 5] [seq din $bits] [seq dout $bit
 
 puts $out "* CONTROL"
 puts $out "xctrl clk cs we [seq addr 5] [seq din $bits] ra1 ra2 ra3 ra4 [seq din_q $bits] pre_n bs0 bs1 col_sel0 col_sel1 col_sel_n0 col_sel_n1 wen sae vdd vss sram_ctrl"
-foreach net {pre_n bs0 bs1 col_sel0 col_sel1 col_sel_n0 col_sel_n1 wen sae} {
-    puts $out "c$net $net vss {10f*wire}"
-}
+puts $out "* Block 0's share of every control line is in its extraction. What stays here"
+puts $out "* is the route to the array and, for lines that also serve block 1, its run"
+puts $out "* across block 1. bs runs beside the word line drivers, not across block 0."
+puts $out "cpre_n pre_n vss {($route_wire + $crossing_wire(pre_n))*wire}"
+puts $out "cbs0 bs0 vss {10f*wire}"
+puts $out "cbs1 bs1 vss {10f*wire}"
+puts $out "ccol_sel0 col_sel0 vss {$route_wire*wire}"
+puts $out "ccol_sel1 col_sel1 vss {($route_wire + $crossing_wire(col_sel))*wire}"
+puts $out "ccol_sel_n0 col_sel_n0 vss {$route_wire*wire}"
+puts $out "ccol_sel_n1 col_sel_n1 vss {($route_wire + $crossing_wire(col_sel_n))*wire}"
+puts $out "cwen wen vss {$route_wire*wire}"
+puts $out "csae sae vss {$route_wire*wire}"
 
 puts $out "\n* ROW DECODER"
 puts $out "xdec ra1 ra2 ra3 ra4 [seq gwl $rows] vdd vss row_decoder"
@@ -33,10 +51,13 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 puts $out "\n* LOCAL WORD LINES"
+puts $out "* Block 0's word lines are in its extraction."
 foreach block {0 1} {
     for {set r 0} {$r < $rows} {incr r} {
         puts $out "xwl${block}_$r gwl$r bs$block lwl${block}_$r vdd vss wl_driver"
-        puts $out "clwl${block}_$r lwl${block}_$r vss {4f*wire}"
+        if {$block == 1} {
+            puts $out "clwl${block}_$r lwl${block}_$r vss {$word_line_wire*wire}"
+        }
     }
 }
 

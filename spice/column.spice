@@ -22,6 +22,7 @@ xprecharge bl blb pre_n vdd precharge
 xmux bl blb dl dlb sel sel_n vdd vss colmux
 
 * BITLINE WIRE
-cbl bl vss {12f*wire}
-cblb blb vss {12f*wire}
+* the extracted bitline of the drawn slice, 14.9 fF (signoff extract of block0)
+cbl bl vss {14.9f*wire}
+cblb blb vss {14.9f*wire}
 .ends
