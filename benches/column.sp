@@ -51,14 +51,6 @@ camp_dlb dlb vss 10f
 xwrite_zero dl wen_zero vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwrite_one dlb wen_one vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* KIT INVERTER
-.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-.ends
-
 .save v(vdd) v(pre_n) v(wl0) v(dl) v(dlb) v(xcolumn.bl) v(xcolumn.blb) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)
 .tran 5p 24n
 
