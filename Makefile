@@ -10,7 +10,8 @@ STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
 	$(STIM)/power_stim.sp $(STIM)/march_full.sp
 
-.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full clean
+.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
+	snm-mismatch offset-mismatch clean
 
 all: ctrl stimuli
 
@@ -97,6 +98,17 @@ march: ctrl stimuli
 
 march-full: ctrl stimuli
 	signoff sim $(CONFIG) march_full --corner tt
+
+# MISMATCH RUNS
+# 300 fixed-seed samples each. The statistics come from every sample's own log,
+# since spec/values.csv keeps only the row's figure.
+snm-mismatch:
+	signoff sim $(CONFIG) snm --corner nfast_hot --samples 300 -j $(JOBS) --out build/mismatch/snm
+	tclsh scripts/mismatch_stats.tcl -min_4sigma 0 build/mismatch/snm snm nfast_hot read_snm_mv 300
+
+offset-mismatch:
+	signoff sim $(CONFIG) sa_offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/sa_offset
+	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/sa_offset sa_offset tt offset_mv 300
 
 clean:
 	rm -rf build

@@ -1,0 +1,146 @@
+set stats_script [file join $root scripts mismatch_stats.tcl]
+source $stats_script
+
+# Writes a mismatch run folder as signoff sim leaves it: one log per sample,
+# each holding whatever lines are given for it, and a nominal run beside them.
+proc fake_run {name logs} {
+    global env
+    set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set run [file join $tmp "mismatch_test_[pid]_$name"]
+    file delete -force $run
+    file mkdir [file join $run spec snm nfast_hot]
+    set fh [open [file join $run spec snm nfast_hot run.log] w]
+    puts $fh "read_snm_mv = 1000"
+    close $fh
+    foreach {number text} $logs {
+        set folder [file join $run spec snm nfast_hot_sample_$number]
+        file mkdir $folder
+        if {$text ne "none"} {
+            set fh [open [file join $folder run.log] w]
+            puts $fh "No. of Data Rows : 2001\n$text\nNote: Simulation executed from .control section"
+            close $fh
+        }
+    }
+    return $run
+}
+
+proc fake_values {name values} {
+    set logs {}
+    set number 1
+    foreach value $values {
+        lappend logs $number "read_snm_mv = $value"
+        incr number
+    }
+    return [fake_run $name $logs]
+}
+
+# SYNTHETIC SAMPLES
+# 2 4 4 4 5 5 7 9: mean 5, sample sigma sqrt(32/7) = 2.138 (2.0 with n in place of n - 1)
+set known_values {4 9 2 5 4 7 4 5}
+
+case mismatch_known_answer {
+    set run [fake_values known $known_values]
+    set stats [sample_statistics [read_samples $run snm nfast_hot read_snm_mv]]
+    expect_equal [dict get $stats count] 8 "count"
+    expect_near [dict get $stats mean] 5.0 1e-9 "mean"
+    expect_near [dict get $stats sigma] 2.13809 1e-4 "sigma"
+    expect_near [dict get $stats mean_minus_4sigma] -3.55236 1e-4 "mean - 4 sigma"
+    expect_equal [dict get $stats smallest] {3 2} "smallest"
+    expect_equal [dict get $stats largest] {2 9} "largest"
+    file delete -force $run
+}
+
+case mismatch_extremes_both_orders {
+    set forward {{1 3.0} {2 -7.5} {3 5.0}}
+    foreach samples [list $forward [lreverse $forward]] {
+        set stats [sample_statistics $samples]
+        expect_equal [dict get $stats smallest] {2 -7.5} "smallest"
+        expect_equal [dict get $stats largest] {3 5.0} "largest"
+        expect_equal [dict get $stats largest_abs] {2 -7.5} "largest magnitude, negative"
+    }
+    set forward {{1 10.0} {2 -3.0} {3 4.0}}
+    foreach samples [list $forward [lreverse $forward]] {
+        set stats [sample_statistics $samples]
+        expect_equal [dict get $stats smallest] {2 -3.0} "smallest"
+        expect_equal [dict get $stats largest_abs] {1 10.0} "largest magnitude, positive"
+    }
+}
+
+case mismatch_sample_order {
+    # sample 10 follows sample 9, and the nominal run and longer names are left out
+    set logs {}
+    for {set number 1} {$number <= 10} {incr number} {
+        lappend logs $number "read_snm_mv_left = 1\nread_snm_mv = [expr {$number * 10}]"
+    }
+    set run [fake_run order $logs]
+    set samples [read_samples $run snm nfast_hot read_snm_mv]
+    expect_equal [llength $samples] 10 "sample count"
+    expect_equal [lindex $samples 8] {9 90} "ninth sample"
+    expect_equal [lindex $samples 9] {10 100} "tenth sample"
+    file delete -force $run
+}
+
+case mismatch_missing_inputs {
+    set run [fake_values empty {}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "*no sample*" "no sample folder"
+    expect_error {read_samples $run snm tt read_snm_mv} "*no sample*" "another corner"
+    file delete -force $run
+    set run [fake_run nolog {1 "read_snm_mv = 200" 2 none 3 "read_snm_mv = 210"}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "sample 2:*missing*" "sample without a log"
+    file delete -force $run
+    set run [fake_run nofigure {1 "read_snm_mv = 200" 2 "read_snm: butterfly incomplete, no figure"}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "sample 2: 0 values*" "sample without a figure"
+    file delete -force $run
+}
+
+case mismatch_garbled_inputs {
+    set run [fake_run garbled {1 "read_snm_mv = 200" 2 "read_snm_mv = 2x0"}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "sample 2: cannot read*" "garbled value"
+    file delete -force $run
+    set run [fake_run empty_value {1 "read_snm_mv = "}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "sample 1: cannot read*" "empty value"
+    file delete -force $run
+    set run [fake_run twice {1 "read_snm_mv = 200\nread_snm_mv = 201"}]
+    expect_error {read_samples $run snm nfast_hot read_snm_mv} "sample 1: 2 values*" "figure printed twice"
+    file delete -force $run
+}
+
+case mismatch_too_few_or_equal {
+    expect_error {sample_statistics {{1 200.0}}} "*at least 2*" "one sample"
+    expect_error {sample_statistics {}} "*at least 2*" "no sample"
+    expect_error {sample_statistics {{1 200.0} {2 200.0} {3 200.0}}} "*no mismatch*" "equal samples"
+}
+
+case mismatch_script_criteria {
+    set run [fake_values script $known_values]
+    lassign [run_script $stats_script -min_4sigma -10 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 0 "exit code, mean - 4 sigma above -10"
+    foreach pattern {{^count = 8$} {^mean = 5$} {^sigma = 2.138$} {^smallest = 2 \(sample 3,}
+            {^mean_minus_4sigma = -3.552$} {^note: .*extrapolated} {^criterion .*: met$}} {
+        if {![regexp -line $pattern $output]} {
+            error "no '$pattern' in: $output"
+        }
+    }
+    lassign [run_script $stats_script -min_4sigma 0 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 1 "exit code, mean - 4 sigma below 0"
+    lassign [run_script $stats_script -max_sigma 3 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 0 "exit code, sigma below 3"
+    lassign [run_script $stats_script -max_sigma 2 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 1 "exit code, sigma above 2"
+    file delete -force $run
+}
+
+case mismatch_script_bad_inputs {
+    set run [fake_values count $known_values]
+    lassign [run_script $stats_script $run snm nfast_hot read_snm_mv 300] code output
+    if {$code == 0 || [string match "*count =*" $output]} {
+        error "8 of 300 samples gave: $output"
+    }
+    lassign [run_script $stats_script [file join $run nowhere] snm nfast_hot read_snm_mv 8] code output
+    if {$code == 0 || [string match "*count =*" $output]} {
+        error "a missing run folder gave: $output"
+    }
+    lassign [run_script $stats_script -max_sigma twelve $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 2 "exit code, unreadable bound"
+    file delete -force $run
+}
