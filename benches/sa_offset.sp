@@ -19,7 +19,7 @@ csae sae 0 {10f*wire}
 * DATA LINES
 * The resistors keep the sources off the line capacitance, so the amplifier's
 * kickback lands on the lines as it would in the array.
-vdl dl_source 0 pwl(0 {common - 0.2} 4n {common - 0.2} 4.1n {common + split/2})
+vdl dl_source 0 pwl(0 {common - 0.6} 4n {common - 0.6} 4.1n {common + split/2})
 vdlb dlb_source 0 pwl(0 {common} 4n {common} 4.1n {common - split/2})
 rdl dl_source dl 1k
 rdlb dlb_source dlb 1k
@@ -36,15 +36,17 @@ set num_threads=1
 save v(vdd) v(dout) v(xamplifier.latch_left) v(xamplifier.latch_right)
 
 * BISECTION
-* Two trials check that the bounds bracket the offset, then twelve halve the
+* Two trials check that the bounds bracket the offset, then fourteen halve the
 * interval down to 0.05 mV. A trial reads 1 when dout rises from its preset 0,
 * and the amplifier's own latch must agree with dout, so that a firing that
-* never resolved cannot pass for a 0.
-set low = -0.1
-set high = 0.1
+* never resolved cannot pass for a 0. The bounds lie far outside the design's
+* spread, so that a badly matched amplifier still gets a figure and not a
+* failed search, and the preset firing is wider still.
+set low = -0.4
+set high = 0.4
 set valid = 1
 let step = 0
-while step < 14
+while step < 16
   if step = 0
     let trial = $high
   else
