@@ -10,7 +10,7 @@ STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
 	$(STIM)/power_stim.sp $(STIM)/march_full.sp
 
-.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full clean
+.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full crossings clean
 
 all: ctrl stimuli
 
@@ -97,6 +97,39 @@ march: ctrl stimuli
 
 march-full: ctrl stimuli
 	signoff sim $(CONFIG) march_full --corner tt
+
+# CROSSINGS
+# The timing bench and each block's shortest bench once at each crossing of the
+# corner ranges. Every run keeps going when another misses, and the table marks
+# a figure that is missing. sa_offset draws its row's own 30 samples (seed 0).
+CROSSINGS_OUT ?= build/crossings
+CROSSING_JOBS ?= 1
+CROSSING_BENCHES := timing sa_offset wordline column senseamp snm
+CROSSING_ROWS := access split write sae_margin read_snm sa_offset restore sense wl_fall
+CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ff_heavy_wire ss_light_wire
+crossing_ss_hv_cold := --corner ss_cold --at vdd=1.98
+crossing_ss_lv_hot := --corner ss_cold --at temp=85
+crossing_ff_lv_hot := --corner ff_hot --at vdd=1.62
+crossing_ff_hv_cold := --corner ff_hot --at temp=-40
+crossing_ff_heavy_wire := --corner ff_hot --at wire=1.11
+crossing_ss_light_wire := --corner ss_cold --at wire=0.89
+# The bitcell bench carries no wire, so signoff refuses it at a wire crossing.
+CROSSING_SKIPPED := ff_heavy_wire/snm ss_light_wire/snm
+CROSSING_RUNS := $(filter-out $(addprefix $(CROSSINGS_OUT)/,$(addsuffix .status,$(CROSSING_SKIPPED))), \
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_OUT)/$(crossing)/$(bench).status)))
+
+$(CROSSINGS_OUT)/%.status: ctrl stimuli
+	@mkdir -p $(dir $@)
+	signoff sim $(CONFIG) $(notdir $*) $(crossing_$(notdir $(patsubst %/,%,$(dir $*)))) -j $(CROSSING_JOBS) \
+	    --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; echo $$? > $@
+	@tail -n 3 $(CROSSINGS_OUT)/$*.log
+
+crossings: $(CROSSING_RUNS)
+	@tclsh scripts/crossing_table.tcl $(CROSSINGS_OUT) "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(CROSSING_ROWS)" "$(CROSSING_SKIPPED)"
+	@status=0; for file in $(CROSSING_RUNS); do \
+	    code=$$(cat $$file); \
+	    if [ "$$code" != 0 ]; then echo "$${file%.status}: signoff sim exited $$code"; status=1; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build
