@@ -8,9 +8,9 @@ SHELL := /bin/bash
 GENERATED := spice/drusram.spice spice/row_decoder.spice
 STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
-	$(STIM)/power_stim.sp $(STIM)/march_full.sp
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp
 
-.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full crossings clean
+.PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full crossings setup-hold setup-ss_cold hold-ss_cold hold-ff_hot clean
 
 all: ctrl stimuli
 
@@ -44,6 +44,10 @@ $(STIM)/timing_stim.sp: scripts/stimulus.tcl
 $(STIM)/power_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< power $@ $(STIM)/power_accesses.txt
+
+$(STIM)/setup_hold_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< setup_hold $@ $(STIM)/setup_hold_accesses.txt
 
 $(STIM)/march_full.sp: benches/march.sp
 	@mkdir -p $(STIM)
@@ -130,6 +134,27 @@ crossings: $(CROSSING_RUNS)
 	    code=$$(cat $$file); \
 	    if [ "$$code" != 0 ]; then echo "$${file%.status}: signoff sim exited $$code"; status=1; fi; \
 	done; exit $$status
+
+# SETUP AND HOLD
+# Every input changes at the deck's parameter launch, in ns after the source clock's
+# rising edge, so setup is 10 - launch and hold is launch at the sources. Each
+# list brackets an edge, the first point failing and the second passing.
+SETUP_HOLD_OUT ?= build/setup_hold
+SETUP_HOLD_JOBS ?= 1
+SETUP_SS_COLD := 10.05,10.0
+HOLD_SS_COLD := 0.15,0.2
+HOLD_FF_HOT := 0.05,0.1
+
+setup-ss_cold: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(SETUP_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/setup_ss_cold
+
+hold-ss_cold: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(HOLD_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ss_cold
+
+hold-ff_hot: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
+
+setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
 
 clean:
 	rm -rf build

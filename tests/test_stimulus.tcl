@@ -1,0 +1,134 @@
+source [file join $root scripts stimulus.tcl]
+
+# MEMORY MODEL
+# Runs a list of pin levels (as pin_values gives) and returns dout at each strobe.
+# extra holds, for each cycle, words whose row opens beside the addressed one.
+proc model_run {values extra} {
+    set memory [dict create]
+    set dout u
+    set seen {}
+    foreach levels $values others $extra {
+        lassign $levels cs we
+        set word 0
+        for {set b 0} {$b < 5} {incr b} {set word [expr {$word | ([lindex $levels [expr {2 + $b}]] << $b)}]}
+        set data 0
+        for {set b 0} {$b < 8} {incr b} {set data [expr {$data | ([lindex $levels [expr {7 + $b}]] << $b)}]}
+        if {$cs && $we} {
+            foreach target [list $word {*}$others] {
+                dict set memory $target $data
+            }
+        } elseif {$cs} {
+            set dout [expr {[dict exists $memory $word] ? [dict get $memory $word] : "u"}]
+            foreach other $others {
+                if {![dict exists $memory $other] || [dict get $memory $other] != $dout} {
+                    set dout x
+                }
+            }
+        }
+        lappend seen $dout
+    }
+    return $seen
+}
+
+# Fault classes that leave every read as it should be: each pin that changes
+# late (setup) or early (hold), rising or falling, at every such change at once,
+# and a row select that still holds the last row when a selected cycle starts.
+proc hidden_faults {cycles} {
+    global pins
+    set values [pin_values $cycles]
+    set count [llength $values]
+    set none [lrepeat $count {}]
+    set reads {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $cycles $k 0] eq "r"} {
+            lappend reads $k
+        }
+    }
+    set clean [model_run $values $none]
+    foreach k $reads {
+        if {[lindex $clean $k] != [lindex $cycles $k 2]} {
+            error "cycle $k reads [lindex $clean $k], the pattern expects [lindex $cycles $k 2]"
+        }
+    }
+    set hidden {}
+    for {set p 0} {$p < [llength $pins]} {incr p} {
+        foreach direction {rise fall} {
+            foreach kind {setup hold} {
+                set faulty $values
+                for {set k 1} {$k < $count} {incr k} {
+                    set old [lindex $values [expr {$k - 1}] $p]
+                    set new [lindex $values $k $p]
+                    if {$old == $new || ($direction eq "rise") != $new} {
+                        continue
+                    }
+                    if {$kind eq "setup"} {
+                        lset faulty $k $p $old
+                    } else {
+                        lset faulty [expr {$k - 1}] $p $new
+                    }
+                }
+                set seen [model_run $faulty $none]
+                if {[lmap k $reads {lindex $seen $k}] eq [lmap k $reads {lindex $clean $k}]} {
+                    lappend hidden "$kind [lindex $pins $p] $direction"
+                }
+            }
+        }
+    }
+    set extra $none
+    for {set k 1} {$k < $count} {incr k} {
+        set word [expr {[lindex $cycles $k 1]}]
+        set last [expr {[lindex $cycles [expr {$k - 1}] 1]}]
+        if {[lindex $cycles $k 0] in {r w} && $word >> 1 != $last >> 1} {
+            lset extra $k [list [expr {($last >> 1) * 2 + ($word & 1)}]]
+        }
+    }
+    set seen [model_run $values $extra]
+    if {[lmap k $reads {lindex $seen $k}] eq [lmap k $reads {lindex $clean $k}]} {
+        lappend hidden "settling row select"
+    }
+    return $hidden
+}
+
+case stimulus_setup_hold_shows_every_fault {
+    expect_equal [hidden_faults [pattern_setup_hold]] {} "fault classes that no read shows"
+}
+
+case stimulus_fault_model_finds_a_weak_pattern {
+    # a late address bit that writes and reads the same wrong word passes this one
+    set weak {{idle 0 0 0} {w 10 0x0f 0} {w 21 0xf0 0} {r 10 0x0f 0 0xff} {r 21 0xf0 0 0x00} {idle 21 0 0}}
+    if {"setup addr2 rise" ni [hidden_faults $weak]} {
+        error "the model missed the aliased address bit: [hidden_faults $weak]"
+    }
+}
+
+case stimulus_read_data_apart_from_din {
+    set values [pin_values {{r 3 0x0f 0 0xf0} {w 3 0x0f 0}}]
+    expect_equal [lrange [lindex $values 0] 7 end] {0 0 0 0 1 1 1 1} "din of the read"
+    expect_equal [lrange [lindex $values 1] 7 end] {1 1 1 1 0 0 0 0} "din of the write"
+    expect_equal [lrange [lindex [pin_values {{n 0 0 0}}] 0] 0 1] {0 1} "cs and we of a deselected write"
+}
+
+case stimulus_launch_parameter {
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary stimulus_test_[pid]]
+    file mkdir $folder
+    lassign [run_script [file join $root scripts stimulus.tcl] setup_hold [file join $folder stim.sp] [file join $folder list.txt]] code output
+    expect_equal $code 0 "exit code: $output"
+    set fh [open [file join $folder stim.sp]]
+    set text [read $fh]
+    close $fh
+    set fh [open [file join $folder list.txt]]
+    set list [read $fh]
+    close $fh
+    file delete -force $folder
+    if {![regexp {\n\.param launch=0\.3\n} $text]} {
+        error "no default launch"
+    }
+    # the first change of cs, to the first write, sits at the clock edge of 5 ns plus launch
+    if {![regexp {vcs cs_src 0 PWL\(\n\+ 0\.0000n 0\n\+ \{\(4\.9500\+launch\)\*1e-9\} 0\n\+ \{\(5\.0500\+launch\)\*1e-9\} \{vdd\}} $text]} {
+        error "cs does not change at launch: [string range $text [string first vcs $text] end]"
+    }
+    if {[string match "*n 7 *" $list] || ![string match "*\nr 5 55.0000 64.7500 10 0x0f 0\n*" $list]} {
+        error "access list: $list"
+    }
+}
