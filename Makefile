@@ -8,10 +8,11 @@ SHELL := /bin/bash
 GENERATED := spice/drusram.spice spice/row_decoder.spice
 STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
-	$(STIM)/power_stim.sp $(STIM)/march_full.sp
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
-	layout plot snm-mismatch offset-mismatch clean
+	layout plot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
+	hold-ff_hot clean
 
 all: ctrl stimuli layout
 
@@ -45,6 +46,10 @@ $(STIM)/timing_stim.sp: scripts/stimulus.tcl
 $(STIM)/power_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< power $@ $(STIM)/power_accesses.txt
+
+$(STIM)/setup_hold_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< setup_hold $@ $(STIM)/setup_hold_accesses.txt
 
 $(STIM)/march_full.sp: benches/march.sp
 	@mkdir -p $(STIM)
@@ -127,6 +132,60 @@ snm-mismatch:
 offset-mismatch:
 	signoff sim $(CONFIG) sa_offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/sa_offset
 	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/sa_offset sa_offset tt offset_mv 300
+
+# CROSSINGS
+# The timing bench and each block's shortest bench once at each crossing of the
+# corner ranges. Every run keeps going when another misses, and the table marks
+# a figure that is missing. sa_offset draws its row's own 30 samples (seed 0).
+CROSSINGS_OUT ?= build/crossings
+CROSSING_JOBS ?= 1
+CROSSING_BENCHES := timing sa_offset wordline column senseamp snm
+CROSSING_ROWS := access split write sae_margin read_snm sa_offset restore sense wl_fall
+CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ff_heavy_wire ss_light_wire
+crossing_ss_hv_cold := --corner ss_cold --at vdd=1.98
+crossing_ss_lv_hot := --corner ss_cold --at temp=85
+crossing_ff_lv_hot := --corner ff_hot --at vdd=1.62
+crossing_ff_hv_cold := --corner ff_hot --at temp=-40
+crossing_ff_heavy_wire := --corner ff_hot --at wire=1.11
+crossing_ss_light_wire := --corner ss_cold --at wire=0.89
+# The bitcell bench carries no wire, so signoff refuses it at a wire crossing.
+CROSSING_SKIPPED := ff_heavy_wire/snm ss_light_wire/snm
+CROSSING_RUNS := $(filter-out $(addprefix $(CROSSINGS_OUT)/,$(addsuffix .status,$(CROSSING_SKIPPED))), \
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_OUT)/$(crossing)/$(bench).status)))
+
+$(CROSSINGS_OUT)/%.status: ctrl stimuli
+	@mkdir -p $(dir $@)
+	signoff sim $(CONFIG) $(notdir $*) $(crossing_$(notdir $(patsubst %/,%,$(dir $*)))) -j $(CROSSING_JOBS) \
+	    --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; echo $$? > $@
+	@tail -n 3 $(CROSSINGS_OUT)/$*.log
+
+crossings: $(CROSSING_RUNS)
+	@tclsh scripts/crossing_table.tcl $(CROSSINGS_OUT) "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(CROSSING_ROWS)" "$(CROSSING_SKIPPED)"
+	@status=0; for file in $(CROSSING_RUNS); do \
+	    code=$$(cat $$file); \
+	    if [ "$$code" != 0 ]; then echo "$${file%.status}: signoff sim exited $$code"; status=1; fi; \
+	done; exit $$status
+
+# SETUP AND HOLD
+# Every input changes at the deck's parameter launch, in ns after the source clock's
+# rising edge, so setup is 10 - launch and hold is launch at the sources. Each
+# list brackets an edge, the first point failing and the second passing.
+SETUP_HOLD_OUT ?= build/setup_hold
+SETUP_HOLD_JOBS ?= 1
+SETUP_SS_COLD := 10.05,10.0
+HOLD_SS_COLD := 0.15,0.2
+HOLD_FF_HOT := 0.05,0.1
+
+setup-ss_cold: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(SETUP_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/setup_ss_cold
+
+hold-ss_cold: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(HOLD_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ss_cold
+
+hold-ff_hot: ctrl stimuli
+	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
+
+setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
 
 clean:
 	rm -rf build
