@@ -18,6 +18,9 @@ module ctrl_edges #(
 );
 
   logic ck, ck_n, idle;
+  logic [1:0] arm;
+  logic arm_write;
+  logic trimmed;
   logic [SAE_STAGES:0] chain;
 
   // CLOCK
@@ -31,17 +34,26 @@ module ctrl_edges #(
 
   // BLOCK SELECTS AND WRITE ENABLE
   // Gated by the driven pre_n, so that no word line opens while precharge is on.
-  (* keep *) sky130_fd_sc_hd__and4b_4 u_bs0 (.A_N(a0_q), .B(ck), .C(pre_n), .D(cs_q), .X(bs[0]));
-  (* keep *) sky130_fd_sc_hd__and4_4  u_bs1 (.A(a0_q),   .B(ck), .C(pre_n), .D(cs_q), .X(bs[1]));
-  (* keep *) sky130_fd_sc_hd__and4_4  u_wen (.A(we_q),   .B(ck), .C(pre_n), .D(cs_q), .X(wen));
+  // The other terms are armed ahead of pre_n, so that only a two-input gate lies
+  // between pre_n and bs. An and4 there put 0.54 ns between them at ss_cold.
+  (* keep *) sky130_fd_sc_hd__and3b_1 u_arm0     (.A_N(a0_q), .B(ck), .C(cs_q), .X(arm[0]));
+  (* keep *) sky130_fd_sc_hd__and3_1  u_arm1     (.A(a0_q),   .B(ck), .C(cs_q), .X(arm[1]));
+  (* keep *) sky130_fd_sc_hd__and3_1  u_arm_write (.A(we_q),  .B(ck), .C(cs_q), .X(arm_write));
+  (* keep *) sky130_fd_sc_hd__and2_4  u_bs0 (.A(arm[0]),    .B(pre_n), .X(bs[0]));
+  (* keep *) sky130_fd_sc_hd__and2_4  u_bs1 (.A(arm[1]),    .B(pre_n), .X(bs[1]));
+  (* keep *) sky130_fd_sc_hd__and2_4  u_wen (.A(arm_write), .B(pre_n), .X(wen));
 
   // SENSE ENABLE
   // The chain sets the split that the amplifiers see, and reads only.
+  // A short trim stage follows the chain. With block 0 extracted and block 1
+  // carrying the same wire, the far block's split at ss_cold was 104 mV with
+  // three stages alone.
   assign chain[0] = ck;
   for (genvar i = 0; i < SAE_STAGES; i++) begin : g_dly
     (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly (.A(chain[i]), .X(chain[i+1]));
   end
-  (* keep *) sky130_fd_sc_hd__and4b_4 u_sae (.A_N(we_q), .B(chain[SAE_STAGES]), .C(ck), .D(cs_q), .X(sae));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd1_1 u_trim (.A(chain[SAE_STAGES]), .X(trimmed));
+  (* keep *) sky130_fd_sc_hd__and4b_4 u_sae (.A_N(we_q), .B(trimmed), .C(ck), .D(cs_q), .X(sae));
 
   // COLUMN SELECTS
   // Both columns of a bit conduct while pre_n is low, only the addressed one after.

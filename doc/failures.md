@@ -54,12 +54,50 @@ entries name their own runs.
   vdd there and only subthreshold regeneration was left. The latch pfets are 2/0.15.
 - **Search near the threshold.** Trials close to the offset did not resolve in 1.8 ns, so each
   test firing in the offset bench now lasts 8 ns.
+- **Offset search too narrow for a badly matched pair.** With bounds of 100 mV either side and
+  a 200 mV preset firing, 11 of 30 samples of a minimum-size pair gave no figure (nine out of
+  range, two broke the preset), because such a pair has about 107 mV of offset sigma. The search
+  now spans 400 mV either side with a 600 mV preset and two more halvings, which keeps the
+  0.05 mV step. The clean amplifier's offset moved by 0.1 to 1.5 mV a sample with it, because
+  the pair's drains are not precharged and remember how hard the previous firing was (300
+  samples at tt, schematic: sigma 8.64 mV before, 8.75 mV after).
 - **Slow write from a weak wen.** With wen on a buf_2 and eight drivers, the cell flipped
   1.29 ns after the word line at ss_cold, and wider pull-downs made it worse by loading wen.
   wen is driven by an and4_4, and the flip is 0.62 ns with 2 um pull-downs.
 
+## Drawn slice
+
+Every entry comes from `signoff run signoff/colslice.toml` or `signoff extract` while the slice
+was drawn on 2026-12-25.
+
+- **Devices drawn at the origin.** The kit's device generator resets the box to the origin, so
+  every device landed at (0, 0). Each device is now drawn in a cell of its own, placed by its
+  gate centre and flattened in place.
+- **Stale cells repainted.** A bitcell saved by an earlier run was loaded and drawn over, which
+  gave false DRC errors. The script now empties every cell it loads.
+- **Dummies counted as devices.** LVS found two extra devices, because a dummy is dropped only
+  when its drain, gate and source are one net, and the dummy gates were on vss. Each dummy's
+  gate is now tied to the drain it stands on. Both drains carry two dummies, so they stay equal.
+- **N-well gaps at the seams.** block0 failed nwell.2a at every one of its seven seams. The
+  generator's own n-well around the mux pfets' gate contacts reached below the drawn well and
+  left 0.9 um gaps across the seams. The drawn well now covers it.
+- **Mirrored rows too close.** Neighbouring cells' p-taps were 0.19 um apart and their local
+  interconnect 0.08 um apart. Both were moved to the cell edge, where they merge with the
+  mirrored neighbour.
+- **Well too near cell 0.** The precharge n-well came within 0.1 um of cell 0's p-tap
+  (diff/tap.11). The precharge rail and well were moved down.
+
 ## Control logic and netlist
 
+- **Far block's split at ss_cold after extraction.** With block 0 extracted and block 1 given the
+  same word line, bitline and control wire, a read of block 1 at ss_cold split only 9.5 mV at
+  sae, with the word line reaching 90% 0.04 ns before sae (timing bench on the extracted block 0,
+  2026-12-25). Two causes added up. bs rose 0.54 ns after pre_n, because an and4 stack sat between
+  them, and the data line of block 1 now carries block 0's extracted tracks (16.7 fF). bs is now
+  an and2 of pre_n and a select armed from ck, cs and a0 ahead of pre_n, which gave 104 mV and a
+  0.145 ns margin. A dlygate4sd1 after the three dlygate4sd3 stages then gave 252 mV and
+  0.33 ns at ss_cold, and 401 mV and 0.25 ns at ss with 1.98 V, for 0.13 ns more access at
+  nfast_hot (2.88 ns).
 - **Hierarchy lost in synthesis.** read_slang elaborated ctrl_edges into sram_ctrl, so the kept
   module was gone. It now runs with --keep-hierarchy, and the module survives as a subcircuit.
 - **Input latches mapped to isolation latches.** dfflibmap chose sky130_fd_sc_hd__lpflow_inputisolatch_1
@@ -70,6 +108,18 @@ entries name their own runs.
   endmodule.
 
 ## Benches
+
+- **Crossing figures missing from values.csv.** signoff writes only the figures that a row reads,
+  so the sense enable margin and the block benches' figures were absent from the crossing runs.
+  They are now stretch rows, which gate nothing.
+- **Bitcell bench refused at the wire crossings.** The snm deck never uses `{wire}`, and signoff
+  refuses a condition that a deck ignores, so the two wire crossings leave it out.
+- **A late address bit hid itself.** In the first draft of the setup and hold pattern, a late
+  address bit wrote and read the same wrong word and passed. The pattern's model test found it
+  before any run. Words 21 and 10 are now also read after a one-bit address change, and the last
+  read is followed by an idle cycle on the same address.
+- **A read turned write could go unseen.** When a read's din equals the stored data, a read that
+  becomes a write changes nothing. Reads now carry the complement of the data they must return.
 
 - **Stray figures.** A meas in a .control block prints `name = value`, which the sign-off takes
   as a figure. Intermediate measures are now sent to /dev/null or named so that no row reads them.
