@@ -103,12 +103,21 @@ pending:
 
 # Build, unit tests, every configuration's sign-off, then the pending list. The
 # tests' closing line is printed again last, as the run's summary.
+# The whole-macro configuration takes JOBS cores, and every other configuration
+# runs beside it on one core each, its log printed once it ends.
 check: ctrl stimuli generated layout
-	@mkdir -p build
+	@mkdir -p build/check
 	@tclsh tests/run.tcl | tee build/tests.log; test $${PIPESTATUS[0]} -eq 0
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config -j $(JOBS) || status=1; \
+	@status=0; others=; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	    log=build/check/$$(basename $$config .toml).log; \
+	    signoff run $$config -j 1 > $$log 2>&1 & others="$$others $$!:$$log"; \
+	done; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	for entry in $$others; do \
+	    wait $${entry%%:*} || status=1; \
+	    cat $${entry#*:}; \
 	done; \
 	echo "== signoff/pending: rows, cells and faults not met or not built"; cat signoff/pending; \
 	echo "tests: $$(tail -n 1 build/tests.log)"; \
@@ -125,11 +134,11 @@ march-full: ctrl stimuli layout
 # MISMATCH RUNS
 # 300 fixed-seed samples each. The statistics come from every sample's own log,
 # since spec/values.csv keeps only the row's figure.
-snm-mismatch:
+snm-mismatch: ctrl stimuli layout
 	signoff sim $(CONFIG) snm --corner nfast_hot --samples 300 -j $(JOBS) --out build/mismatch/snm
 	tclsh scripts/mismatch_stats.tcl -min_4sigma 0 build/mismatch/snm snm nfast_hot read_snm_mv 300
 
-offset-mismatch:
+offset-mismatch: ctrl stimuli layout
 	signoff sim $(CONFIG) sa_offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/sa_offset
 	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/sa_offset sa_offset tt offset_mv 300
 
@@ -153,7 +162,7 @@ CROSSING_SKIPPED := ff_heavy_wire/snm ss_light_wire/snm
 CROSSING_RUNS := $(filter-out $(addprefix $(CROSSINGS_OUT)/,$(addsuffix .status,$(CROSSING_SKIPPED))), \
 	$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_OUT)/$(crossing)/$(bench).status)))
 
-$(CROSSINGS_OUT)/%.status: ctrl stimuli
+$(CROSSINGS_OUT)/%.status: ctrl stimuli layout
 	@mkdir -p $(dir $@)
 	signoff sim $(CONFIG) $(notdir $*) $(crossing_$(notdir $(patsubst %/,%,$(dir $*)))) -j $(CROSSING_JOBS) \
 	    --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; echo $$? > $@
@@ -176,13 +185,13 @@ SETUP_SS_COLD := 10.05,10.0
 HOLD_SS_COLD := 0.15,0.2
 HOLD_FF_HOT := 0.05,0.1
 
-setup-ss_cold: ctrl stimuli
+setup-ss_cold: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(SETUP_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/setup_ss_cold
 
-hold-ss_cold: ctrl stimuli
+hold-ss_cold: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(HOLD_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ss_cold
 
-hold-ff_hot: ctrl stimuli
+hold-ff_hot: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
 
 setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
