@@ -68,7 +68,6 @@ proc pattern_timing {} {
         {w 31 0xff 1} {r 31 0xff 1}
         {w 30 0x00 1} {r 30 0x00 1}
         {w 31 0x00 1}
-        {idle 0 0 0}
     }
 }
 
