@@ -352,51 +352,98 @@ proc draw_write_driver {} {
 proc draw_sense_amp {} {
     global width
     set w $width
-    set ys -27.3
+    set yt -27.5
+    set yb -30.8
 
     # INPUT PAIR
-    # Two strips, dummy A B dummy and dummy B A dummy, so that every drain
-    # contact has a dummy beside it and both drains see the same diffusion.
-    # Each dummy's gate is tied to the drain it stands on, which leaves it
-    # shorted, as LVS needs to drop it.
+    # Cross-coupled quad of two strips, B then A above and A then B below, so
+    # that the pair is common-centroid and its mirror image about the slice's
+    # centre line exchanges dl and dlb. The strips share the tail column.
     rail -25.425
     rail_tap p 2.3 -25.425
     rail_tap p 4.7 -25.425
-    fet colslice nfet 1.95 $ys 2.0 0.3 4 1 1
-    fet colslice nfet 5.05 $ys 2.0 0.3 4 1 1
-    set top [expr {$ys+1.275}]
-    set bottom [expr {$ys-1.275}]
-    foreach {x1 x2} {0.685 1.065 2.835 3.215 3.785 4.165 5.935 6.315} {
-        rect locali $x1 [expr {$ys+0.92}] $x2 [expr {$ys+1.36}]
+    fet colslice nfet 3.5 $yt 2.0 0.3 2 1 0
+    fet colslice nfet 3.5 $yb 2.0 0.3 2 0 0
+    vwire locali 3.5 $yt -33.55
+
+    # Dummy gates are poly only and sit on vss. A diffusion dummy tied to its
+    # drain made Magic count that drain's diffusion twice.
+    foreach side {left right} {
+        set x [mirror $side 2.53]
+        rect poly [expr {$x-0.15}] [expr {$yb-0.9}] [expr {$x+0.15}] -26.2
+        poly_contact $x -26.2 v
+        set tap [mirror $side 2.3]
+        rect locali [expr {min($x,$tap)-0.085}] -26.15 [expr {max($x,$tap)+0.085}] -25.5
     }
-    hwire metal1 $top 1.655 5.345 0.145
-    mcon 1.655 $top
-    mcon 5.345 $top
-    via1 2.6 $top
-    hwire metal1 $bottom 1.655 5.345 0.145
-    mcon 2.245 $bottom
-    mcon 4.755 $bottom
-    via1 4.4 $bottom
-    vwire metal2 2.6 -4.15 $bottom 0.1
-    vwire metal2 4.4 -4.15 $bottom 0.1
+
+    # data lines step out to clear the drain crossing
+    foreach side {left right} {
+        set track [mirror $side 2.6]
+        set line [mirror $side 2.2]
+        vwire metal2 $track -4.15 -25.0 0.1
+        hwire metal2 -25.0 $track $line 0.1
+        vwire metal2 $line -25.0 [expr {$yb-1.4}] 0.1
+    }
     label_at dl metal2 2.6 -6.9
     label_at dlb metal2 4.4 -6.9
 
-    # drains and tail across the strips, equal lengths
-    hwire metal1 [expr {$ys+0.6}] 0.77 6.23 0.145
-    hwire metal1 $ys 1.95 5.05 0.145
-    hwire metal1 [expr {$ys-0.6}] 0.77 6.23 0.145
-    foreach x {0.77 1.36 5.64 6.23} { mcon $x [expr {$ys+0.6}] }
-    foreach x {2.54 3.13 3.87 4.46} { mcon $x [expr {$ys-0.6}] }
-    foreach x {1.95 5.05} { mcon $x $ys }
-    via1 0.77 [expr {$ys+0.6}]
-    via1 6.23 [expr {$ys-0.6}]
-    via1 3.5 $ys
+    # Upper gates. The data lines cross here, away from the latch, dl over
+    # the top in metal 1 and dlb along the pads in metal 2.
+    set ytop [expr {$yt+1.275}]
+    set yover [expr {$ytop+0.4}]
+    via1 2.2 $ytop
+    vwire metal1 2.2 $ytop $yover 0.07
+    hwire metal1 $yover 2.2 3.795 0.07
+    vwire metal1 3.795 $yover $ytop 0.07
+    mcon 3.795 $ytop
+    hwire metal2 $ytop 3.205 4.8 0.1
+    via1 3.205 $ytop
+    mcon 3.205 $ytop
+
+    # lower gates, jogged out to pads that clear the tail column
+    set ypad [expr {$yb-1.4}]
+    foreach side {left right} {
+        set gate [mirror $side 3.205]
+        set pad [mirror $side 2.9]
+        set line [mirror $side 2.2]
+        rect poly [expr {$gate-0.15}] $ypad [expr {$gate+0.15}] [expr {$yb-1.0}]
+        poly_contact $pad $ypad v
+        mcon $pad $ypad
+        via1 $line $ypad
+        hwire metal1 $ypad $line $pad 0.07
+    }
+
+    # Drains cross between the strips, drain_left bridging in metal 2. The
+    # other drain carries the same via pads at the mirrored places, so that
+    # the bridge adds no more metal to one side than the other.
+    set ygap_top [expr {$yt-1.3}]
+    set ygap_bottom [expr {$yb+1.5}]
+    foreach x {2.91 4.09} {
+        vwire locali $x $yt $ygap_top
+        vwire locali $x $yb $ygap_bottom
+        mcon $x $ygap_top
+        mcon $x $ygap_bottom
+    }
+    hwire metal1 $ygap_top 2.91 3.73 0.07
+    vwire metal1 3.73 $ygap_top $ygap_bottom 0.07
+    hwire metal1 $ygap_bottom 3.73 4.09 0.16
+    via1 2.88 $ygap_top
+    via1 3.73 $ygap_bottom
+    via1 4.12 $ygap_top
+    hwire metal2 $ygap_top 3.27 4.12 0.07
+    vwire metal2 3.27 $ygap_top $ygap_bottom 0.07
+    via1 3.27 $ygap_bottom
+    hwire metal1 $ygap_bottom 2.91 3.27 0.16
+
+    # tail down to its device
+    mcon 3.5 -33.55
+    via1 3.5 -33.55
+    vwire metal2 3.5 -33.55 -40.2 0.1
 
     # LATCH
-    # n-channel pair below the strips, p-channel pair and precharge below the
-    # crossing, gates crossed in poly and local interconnect as in the bitcell.
-    set yln -30.65
+    # n-channel pair beside the input pair with the sources facing it,
+    # p-channel pair and precharge below
+    set yln -29.15
     set ylp -34.335
     set ypc -35.125
     rect nwell 0 -38.1 $w -32.65
@@ -405,14 +452,15 @@ proc draw_sense_amp {} {
         fet colslice nfet $xg $yln 3.0 0.5
         fet colslice pfet $xg $ylp 2.0 0.15
         fet colslice pfet [mirror $side 2.3] $ypc 0.42 0.15 1 0 1
-        set drain [mirror $side 0.77]
-        vwire metal2 $drain [expr {$ys+0.6}] $yln 0.1
-        via1 $drain $yln
-        mcon $drain $yln
-        rect poly [expr {$xg-0.075}] -33.3 [expr {$xg+0.075}] -32.2
-        set node_lo [mirror $side 1.3]
-        set node_hi [mirror $side 1.645]
-        rect locali [expr {min($node_lo,$node_hi)}] -33.4 [expr {max($node_lo,$node_hi)}] -32.1
+        set source [mirror $side 1.56]
+        set drain [mirror $side 2.91]
+        hwire metal1 -30.2 $source $drain 0.07
+        mcon $source -30.2
+        mcon $drain -30.2
+        rect poly [expr {$xg-0.075}] -33.3 [expr {$xg+0.075}] [expr {$yln-1.5}]
+        vwire locali [mirror $side 0.77] $yln -32.65
+        vwire locali [mirror $side 1.385] -32.65 -33.4
+        mcon [mirror $side 1.385] -32.65
         hwire locali -35.1 [mirror $side 1.385] [mirror $side 2.08]
         set supply [mirror $side 0.945]
         mcon $supply -34.6
@@ -423,14 +471,37 @@ proc draw_sense_amp {} {
         via1 [mirror $side 1.6] -35.1
         vwire metal2 [mirror $side 1.6] -35.1 -38.2 0.1
     }
-    rect poly 1.165 -33.075 3.0 -32.925
-    poly_contact 3.0 -33.0
-    rect poly 4.0 -32.675 5.835 -32.525
-    poly_contact 4.0 -32.6
-    hwire locali -32.6 1.3 4.2
-    hwire locali -33.0 2.8 5.7
+
+    # Latch crossing, twisted: each node runs on the upper track on its own
+    # side and on the lower track on the far side, so that both see the same
+    # neighbours. latch_right bridges over latch_left in metal 2, and
+    # latch_left carries the same via pads.
+    set yupper -32.65
+    set ylower -33.15
+    mcon 0.77 $yupper
+    hwire metal1 $yupper 0.77 3.2 0.07
+    vwire metal1 3.2 $yupper $ylower 0.07
+    hwire metal1 $ylower 3.2 4.2 0.07
+    via1 3.2 $yupper
+    via1 4.2 $ylower
+    mcon 6.23 $yupper
+    hwire metal1 $yupper 3.8 6.23 0.07
+    via1 3.8 $yupper
+    vwire metal2 3.8 $yupper $ylower 0.07
+    hwire metal2 $ylower 2.8 3.8 0.07
+    via1 2.8 $ylower
+    foreach side {left right} {
+        set pad [mirror $side 2.8]
+        set gate [mirror $side 1.165]
+        poly_contact $pad $ylower
+        mcon $pad $ylower
+        rect poly [expr {min($pad,$gate)}] [expr {$ylower-0.075}] [expr {max($pad,$gate)}] [expr {$ylower+0.075}]
+    }
+
+    # sense enable to the precharge gates and down to the tail
     hwire locali -35.655 2.3 4.7
     stack 3.0 -35.655
+    stack 4.0 -35.655
     across metal3 -35.655 0.15
     label_at sae metal3 [expr {$w/2}] -35.655
     rail -36.35
@@ -478,14 +549,21 @@ proc draw_sense_amp {} {
         hwire metal2 -42.25 $out [mirror $side 1.6] 0.1
         vwire metal2 [mirror $side 1.6] -42.25 -44.07 0.1
     }
-    fet colslice nfet 3.72 -40.7 2.0 0.15 1 1 0
-    vwire metal2 3.5 $ys -40.7 0.1
-    via1 3.5 -40.7
-    mcon 3.5 -40.7
-    vwire locali 3.72 -39.425 -35.655
-    vwire locali 3.94 -40.7 -42.25
+
+    # Tail in two fingers either side of its drain, so that it mirrors onto
+    # itself, with one poly bar across both gates for sae
+    foreach x {3.28 3.72} {
+        fet colslice nfet $x -40.2 1.0 0.15
+        rect pc [expr {$x-0.085}] -39.49 [expr {$x+0.085}] -39.32
+    }
+    rect poly 3.115 -39.58 3.885 -39.235
+    rect locali 3.115 -39.49 3.885 -39.32
+    vwire locali 3.5 -39.405 -35.655
+    mcon 3.5 -40.2
+    via1 3.5 -40.2
+    foreach x {3.06 3.94} { vwire locali $x -40.2 -42.25 }
     rail -42.25
-    foreach x {0.68 1.98 3.94 5.02 6.32} { rail_tap p $x -42.25 }
+    foreach x {0.68 1.98 3.06 3.94 5.02 6.32} { rail_tap p $x -42.25 }
 
     # NAND SET-RESET LATCH
     set ycn -43.2
