@@ -2,14 +2,21 @@
 set width 7.0
 set cell_height 4.2
 
+# Everything drawn while drop is set lands that much lower. The sense
+# amplifier's latch, buffers and output sit sense_drop below the coordinates
+# written for them, to give the input pair room.
+set drop 0.0
+set sense_drop 0.7
+
 proc um {v} { return [format %.3fum $v] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um [expr {$y1+$::drop}]] [um $x2] [um [expr {$y2+$::drop}]]
     paint $layer
 }
 
 proc label_at {name layer x y} {
+    set y [expr {$y+$::drop}]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name FreeSans 0.1um 0 0 0 c $layer
 }
@@ -90,6 +97,7 @@ proc fet {cell kind xg yg w l {nf 1} {topc 0} {botc 0}} {
     set top [expr {$topc ? $gate_to_contact + 0.165 : 0.13}]
     set bottom [expr {$botc ? $gate_to_contact + 0.165 : 0.13}]
     set shift [expr {($top - $bottom) / 2.0}]
+    set yg [expr {$yg+$::drop}]
     set name device[incr ::device_count]
     fresh $name
     box values 0 0 0 0
@@ -350,10 +358,10 @@ proc draw_write_driver {} {
 }
 
 proc draw_sense_amp {} {
-    global width
+    global width sense_drop
     set w $width
     set yt -27.5
-    set yb -30.8
+    set yb -31.3
 
     # INPUT PAIR
     # Cross-coupled quad of two strips, B then A above and A then B below, so
@@ -364,7 +372,7 @@ proc draw_sense_amp {} {
     rail_tap p 4.7 -25.425
     fet colslice nfet 3.5 $yt 2.0 0.3 2 1 0
     fet colslice nfet 3.5 $yb 2.0 0.3 2 0 0
-    vwire locali 3.5 $yt -33.55
+    vwire locali 3.5 $yt -34.1
 
     # Dummy gates are poly only and sit on vss. A diffusion dummy tied to its
     # drain made Magic count that drain's diffusion twice.
@@ -377,12 +385,13 @@ proc draw_sense_amp {} {
     }
 
     # data lines step out to clear the drain crossing
+    set ypad [expr {$yb-1.4}]
     foreach side {left right} {
         set track [mirror $side 2.6]
         set line [mirror $side 2.2]
         vwire metal2 $track -4.15 -25.0 0.1
         hwire metal2 -25.0 $track $line 0.1
-        vwire metal2 $line -25.0 [expr {$yb-1.4}] 0.1
+        vwire metal2 $line -25.0 $ypad 0.1
     }
     label_at dl metal2 2.6 -6.9
     label_at dlb metal2 4.4 -6.9
@@ -401,7 +410,6 @@ proc draw_sense_amp {} {
     mcon 3.205 $ytop
 
     # lower gates, jogged out to pads that clear the tail column
-    set ypad [expr {$yb-1.4}]
     foreach side {left right} {
         set gate [mirror $side 3.205]
         set pad [mirror $side 2.9]
@@ -413,79 +421,79 @@ proc draw_sense_amp {} {
         hwire metal1 $ypad $line $pad 0.07
     }
 
-    # Drains cross between the strips, drain_left bridging in metal 2. The
-    # other drain carries the same via pads at the mirrored places, so that
-    # the bridge adds no more metal to one side than the other.
-    set ygap_top [expr {$yt-1.3}]
-    set ygap_bottom [expr {$yb+1.5}]
-    foreach x {2.91 4.09} {
-        vwire locali $x $yt $ygap_top
-        vwire locali $x $yb $ygap_bottom
-        mcon $x $ygap_top
-        mcon $x $ygap_bottom
+    # Drains cross between the strips. Each runs in metal 2 out of its upper
+    # column and in metal 1 into its lower one, the same shape mirrored, with
+    # drain_left one step lower so that the two meet only where they cross.
+    set ystep 0.46
+    set ydrop 0.92
+    set yfirst [expr {($yt+$yb)/2+($ystep+$ydrop)/2}]
+    foreach {side y} [list left $yfirst right [expr {$yfirst-$ystep}]] {
+        set upper [mirror $side 2.91]
+        set turn [mirror $side 3.7]
+        set lower [mirror $side 4.09]
+        set ylow [expr {$y-$ydrop}]
+        vwire locali $upper $yt $y
+        vwire locali $lower $yb $ylow
+        mcon $upper $y
+        via1 $upper $y
+        hwire metal2 $y $upper $turn 0.07
+        via1 $turn $y
+        vwire metal1 $turn $y $ylow 0.07
+        hwire metal1 $ylow $turn $lower 0.07
+        mcon $lower $ylow
     }
-    hwire metal1 $ygap_top 2.91 3.73 0.07
-    vwire metal1 3.73 $ygap_top $ygap_bottom 0.07
-    hwire metal1 $ygap_bottom 3.73 4.09 0.16
-    via1 2.88 $ygap_top
-    via1 3.73 $ygap_bottom
-    via1 4.12 $ygap_top
-    hwire metal2 $ygap_top 3.27 4.12 0.07
-    vwire metal2 3.27 $ygap_top $ygap_bottom 0.07
-    via1 3.27 $ygap_bottom
-    hwire metal1 $ygap_bottom 2.91 3.27 0.16
 
     # tail down to its device
-    mcon 3.5 -33.55
-    via1 3.5 -33.55
-    vwire metal2 3.5 -33.55 -40.2 0.1
+    mcon 3.5 -34.1
+    via1 3.5 -34.1
+    vwire metal2 3.5 -34.1 [expr {-40.2-$sense_drop}] 0.1
 
     # LATCH
-    # n-channel pair beside the input pair with the sources facing it,
-    # p-channel pair and precharge below
-    set yln -29.15
-    set ylp -34.335
-    set ypc -35.125
-    rect nwell 0 -38.1 $w -32.65
+    # n-channel pair beside the input pair, two fingers each on a shared
+    # source, so that the pair's drains carry the least diffusion. The
+    # p-channel pair and the precharge sit below.
+    set yln -29.3
+    set yupper [expr {$ypad-0.45}]
+    set ylower [expr {$yupper-0.5}]
     foreach side {left right} {
-        set xg [mirror $side 1.165]
-        fet colslice nfet $xg $yln 3.0 0.5
-        fet colslice pfet $xg $ylp 2.0 0.15
-        fet colslice pfet [mirror $side 2.3] $ypc 0.42 0.15 1 0 1
-        set source [mirror $side 1.56]
+        set xc [mirror $side 1.37]
+        fet colslice nfet $xc $yln 1.5 0.5 2
+        set source_y -30.6
+        vwire locali $xc $yln $source_y
+        mcon $xc $source_y
         set drain [mirror $side 2.91]
-        hwire metal1 -30.2 $source $drain 0.07
-        mcon $source -30.2
-        mcon $drain -30.2
-        rect poly [expr {$xg-0.075}] -33.3 [expr {$xg+0.075}] [expr {$yln-1.5}]
-        vwire locali [mirror $side 0.77] $yln -32.65
-        vwire locali [mirror $side 1.385] -32.65 -33.4
-        mcon [mirror $side 1.385] -32.65
-        hwire locali -35.1 [mirror $side 1.385] [mirror $side 2.08]
-        set supply [mirror $side 0.945]
-        mcon $supply -34.6
-        vwire metal1 $supply -34.6 -36.35 0.145
-        mcon [mirror $side 2.52] $ypc
-        vwire metal1 [mirror $side 2.52] $ypc -36.35 0.145
-        mcon [mirror $side 1.6] -35.1
-        via1 [mirror $side 1.6] -35.1
-        vwire metal2 [mirror $side 1.6] -35.1 -38.2 0.1
+        hwire metal1 $source_y $xc $drain 0.07
+        mcon $drain $source_y
+
+        # gates joined below, down to the p-channel gate
+        set gate_lo [mirror $side 0.725]
+        set gate_hi [mirror $side 2.015]
+        rect poly [expr {min($gate_lo,$gate_hi)}] -30.45 [expr {max($gate_lo,$gate_hi)}] -30.18
+        set xg [mirror $side 1.165]
+        rect poly [expr {$xg-0.075}] [expr {-33.3-$sense_drop}] [expr {$xg+0.075}] -30.45
+
+        # drains joined above, down to the crossing and the p-channel drain
+        set outer [mirror $side 0.58]
+        set inner [mirror $side 2.16]
+        foreach x [list $outer $inner] { vwire locali $x $yln -28.2 }
+        hwire locali -28.2 $outer $inner
+        vwire locali $outer $yln $yupper
+        vwire locali [mirror $side 1.385] $yupper [expr {-33.4-$sense_drop}]
+        mcon [mirror $side 1.385] $yupper
     }
 
     # Latch crossing, twisted: each node runs on the upper track on its own
     # side and on the lower track on the far side, so that both see the same
     # neighbours. latch_right bridges over latch_left in metal 2, and
     # latch_left carries the same via pads.
-    set yupper -32.65
-    set ylower -33.15
-    mcon 0.77 $yupper
-    hwire metal1 $yupper 0.77 3.2 0.07
+    mcon 0.58 $yupper
+    hwire metal1 $yupper 0.58 3.2 0.07
     vwire metal1 3.2 $yupper $ylower 0.07
     hwire metal1 $ylower 3.2 4.2 0.07
     via1 3.2 $yupper
     via1 4.2 $ylower
-    mcon 6.23 $yupper
-    hwire metal1 $yupper 3.8 6.23 0.07
+    mcon 6.42 $yupper
+    hwire metal1 $yupper 3.8 6.42 0.07
     via1 3.8 $yupper
     vwire metal2 3.8 $yupper $ylower 0.07
     hwire metal2 $ylower 2.8 3.8 0.07
@@ -496,6 +504,25 @@ proc draw_sense_amp {} {
         poly_contact $pad $ylower
         mcon $pad $ylower
         rect poly [expr {min($pad,$gate)}] [expr {$ylower-0.075}] [expr {max($pad,$gate)}] [expr {$ylower+0.075}]
+    }
+
+    set ::drop [expr {-$sense_drop}]
+    set ylp -34.335
+    set ypc -35.125
+    rect nwell 0 -38.1 $w -32.65
+    foreach side {left right} {
+        set xg [mirror $side 1.165]
+        fet colslice pfet $xg $ylp 2.0 0.15
+        fet colslice pfet [mirror $side 2.3] $ypc 0.42 0.15 1 0 1
+        hwire locali -35.1 [mirror $side 1.385] [mirror $side 2.08]
+        set supply [mirror $side 0.945]
+        mcon $supply -34.6
+        vwire metal1 $supply -34.6 -36.35 0.145
+        mcon [mirror $side 2.52] $ypc
+        vwire metal1 [mirror $side 2.52] $ypc -36.35 0.145
+        mcon [mirror $side 1.6] -35.1
+        via1 [mirror $side 1.6] -35.1
+        vwire metal2 [mirror $side 1.6] -35.1 -38.2 0.1
     }
 
     # sense enable to the precharge gates and down to the tail
@@ -630,16 +657,19 @@ proc draw_sense_amp {} {
     label_at dout metal2 4.28 -53.3
     rail -53.25
     foreach x {1.0 4.72 6.0} { rail_tap p $x -53.25 }
+    set ::drop 0.0
 }
 
 # Supply straps at the two edges, tied to every rail of their own net
 proc draw_straps {} {
-    global vdd_strap vss_strap cell_height array_top
-    set bottom -53.55
+    global vdd_strap vss_strap cell_height array_top sense_drop
+    set bottom [expr {-53.55-$sense_drop}]
     vwire metal2 $vdd_strap $bottom $array_top 0.12
     vwire metal2 $vss_strap $bottom $array_top 0.12
-    foreach y {-0.55 -18.75 -36.35 -46.7} { via1 $vdd_strap $y }
-    foreach y {-7.3 -21.75 -25.425 -42.25 -53.25} { via1 $vss_strap $y }
+    foreach y {-0.55 -18.75} { via1 $vdd_strap $y }
+    foreach y {-36.35 -46.7} { via1 $vdd_strap [expr {$y-$sense_drop}] }
+    foreach y {-7.3 -21.75 -25.425} { via1 $vss_strap $y }
+    foreach y {-42.25 -53.25} { via1 $vss_strap [expr {$y-$sense_drop}] }
     for {set row 0} {$row <= 16} {incr row} {
         set y [expr {$row*$cell_height}]
         if {$row % 2 == 0} { via1 $vss_strap $y } else { via1 $vdd_strap $y }
@@ -669,7 +699,7 @@ proc pin {name layer x y} {
 }
 
 proc draw_block0 {} {
-    global width track_top track_pitch cell_height vdd_strap vss_strap
+    global width track_top track_pitch cell_height vdd_strap vss_strap sense_drop
     fresh block0
     for {set b 0} {$b < 8} {incr b} {
         set x0 [expr {$b*$width}]
@@ -684,13 +714,13 @@ proc draw_block0 {} {
         pin bl$b metal2 [expr {$x0+0.78}] 66.0
         pin blb$b metal2 [expr {$x0+$width-0.78}] 66.0
         pin din$b metal2 [expr {$x0+3.95}] -22.8
-        pin dout$b metal2 [expr {$x0+4.28}] -53.3
+        pin dout$b metal2 [expr {$x0+4.28}] [expr {-53.3-$sense_drop}]
     }
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$row % 2 == 0 ? $row*$cell_height + 0.73 : ($row+1)*$cell_height - 0.73}]
         pin wl$row metal1 [expr {$width/2}] $y
     }
-    foreach {name y} {pre_n -2.87 sel_n -4.72 sel -6.775 wen -22.325 sae -35.655} {
+    foreach {name y} [list pre_n -2.87 sel_n -4.72 sel -6.775 wen -22.325 sae [expr {-35.655-$sense_drop}]] {
         pin $name metal3 1.8 $y
     }
     pin vdd metal2 $vdd_strap -10.0
