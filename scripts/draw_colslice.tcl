@@ -424,6 +424,8 @@ proc draw_sense_amp {} {
     # Drains cross between the strips. Each runs in metal 2 out of its upper
     # column and in metal 1 into its lower one, the same shape mirrored, with
     # drain_left one step lower so that the two meet only where they cross.
+    # Every column reaches into the gap equally far, whichever level it is
+    # tapped at.
     set ystep 0.46
     set ydrop 0.92
     set yfirst [expr {($yt+$yb)/2+($ystep+$ydrop)/2}]
@@ -432,8 +434,8 @@ proc draw_sense_amp {} {
         set turn [mirror $side 3.7]
         set lower [mirror $side 4.09]
         set ylow [expr {$y-$ydrop}]
-        vwire locali $upper $yt $y
-        vwire locali $lower $yb $ylow
+        vwire locali $upper $yt [expr {$yfirst-$ystep}]
+        vwire locali $lower $yb [expr {$yfirst-$ydrop}]
         mcon $upper $y
         via1 $upper $y
         hwire metal2 $y $upper $turn 0.07
