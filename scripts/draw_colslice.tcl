@@ -2,14 +2,21 @@
 set width 7.0
 set cell_height 4.2
 
+# Everything drawn while drop is set lands that much lower. The sense
+# amplifier's latch, buffers and output sit sense_drop below the coordinates
+# written for them, to give the input pair room.
+set drop 0.0
+set sense_drop 0.7
+
 proc um {v} { return [format %.3fum $v] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um [expr {$y1+$::drop}]] [um $x2] [um [expr {$y2+$::drop}]]
     paint $layer
 }
 
 proc label_at {name layer x y} {
+    set y [expr {$y+$::drop}]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name FreeSans 0.1um 0 0 0 c $layer
 }
@@ -90,6 +97,7 @@ proc fet {cell kind xg yg w l {nf 1} {topc 0} {botc 0}} {
     set top [expr {$topc ? $gate_to_contact + 0.165 : 0.13}]
     set bottom [expr {$botc ? $gate_to_contact + 0.165 : 0.13}]
     set shift [expr {($top - $bottom) / 2.0}]
+    set yg [expr {$yg+$::drop}]
     set name device[incr ::device_count]
     fresh $name
     box values 0 0 0 0
@@ -350,69 +358,164 @@ proc draw_write_driver {} {
 }
 
 proc draw_sense_amp {} {
-    global width
+    global width sense_drop
     set w $width
-    set ys -27.3
+    set yt -27.5
+    set yb -31.3
 
     # INPUT PAIR
-    # Two strips, dummy A B dummy and dummy B A dummy, so that every drain
-    # contact has a dummy beside it and both drains see the same diffusion.
-    # Each dummy's gate is tied to the drain it stands on, which leaves it
-    # shorted, as LVS needs to drop it.
+    # Cross-coupled quad of two strips, B then A above and A then B below, so
+    # that the pair is common-centroid and its mirror image about the slice's
+    # centre line exchanges dl and dlb. The strips share the tail column.
     rail -25.425
     rail_tap p 2.3 -25.425
     rail_tap p 4.7 -25.425
-    fet colslice nfet 1.95 $ys 2.0 0.3 4 1 1
-    fet colslice nfet 5.05 $ys 2.0 0.3 4 1 1
-    set top [expr {$ys+1.275}]
-    set bottom [expr {$ys-1.275}]
-    foreach {x1 x2} {0.685 1.065 2.835 3.215 3.785 4.165 5.935 6.315} {
-        rect locali $x1 [expr {$ys+0.92}] $x2 [expr {$ys+1.36}]
+    fet colslice nfet 3.5 $yt 2.0 0.3 2 1 0
+    fet colslice nfet 3.5 $yb 2.0 0.3 2 0 0
+    vwire locali 3.5 $yt -34.1
+
+    # Dummy gates are poly only and sit on vss. A diffusion dummy tied to its
+    # drain made Magic count that drain's diffusion twice.
+    foreach side {left right} {
+        set x [mirror $side 2.53]
+        rect poly [expr {$x-0.15}] [expr {$yb-0.9}] [expr {$x+0.15}] -26.2
+        poly_contact $x -26.2 v
+        set tap [mirror $side 2.3]
+        rect locali [expr {min($x,$tap)-0.085}] -26.15 [expr {max($x,$tap)+0.085}] -25.5
     }
-    hwire metal1 $top 1.655 5.345 0.145
-    mcon 1.655 $top
-    mcon 5.345 $top
-    via1 2.6 $top
-    hwire metal1 $bottom 1.655 5.345 0.145
-    mcon 2.245 $bottom
-    mcon 4.755 $bottom
-    via1 4.4 $bottom
-    vwire metal2 2.6 -4.15 $bottom 0.1
-    vwire metal2 4.4 -4.15 $bottom 0.1
+
+    # data lines step out to clear the drain crossing
+    set ypad [expr {$yb-1.4}]
+    foreach side {left right} {
+        set track [mirror $side 2.6]
+        set line [mirror $side 2.2]
+        vwire metal2 $track -4.15 -25.0 0.1
+        hwire metal2 -25.0 $track $line 0.1
+        vwire metal2 $line -25.0 $ypad 0.1
+    }
     label_at dl metal2 2.6 -6.9
     label_at dlb metal2 4.4 -6.9
 
-    # drains and tail across the strips, equal lengths
-    hwire metal1 [expr {$ys+0.6}] 0.77 6.23 0.145
-    hwire metal1 $ys 1.95 5.05 0.145
-    hwire metal1 [expr {$ys-0.6}] 0.77 6.23 0.145
-    foreach x {0.77 1.36 5.64 6.23} { mcon $x [expr {$ys+0.6}] }
-    foreach x {2.54 3.13 3.87 4.46} { mcon $x [expr {$ys-0.6}] }
-    foreach x {1.95 5.05} { mcon $x $ys }
-    via1 0.77 [expr {$ys+0.6}]
-    via1 6.23 [expr {$ys-0.6}]
-    via1 3.5 $ys
+    # Upper gates. The data lines cross here, away from the latch, dl over
+    # the top in metal 1 and dlb along the pads in metal 2.
+    set ytop [expr {$yt+1.275}]
+    set yover [expr {$ytop+0.4}]
+    via1 2.2 $ytop
+    vwire metal1 2.2 $ytop $yover 0.07
+    hwire metal1 $yover 2.2 3.795 0.07
+    vwire metal1 3.795 $yover $ytop 0.07
+    mcon 3.795 $ytop
+    hwire metal2 $ytop 3.205 4.8 0.1
+    via1 3.205 $ytop
+    mcon 3.205 $ytop
+
+    # lower gates, jogged out to pads that clear the tail column
+    foreach side {left right} {
+        set gate [mirror $side 3.205]
+        set pad [mirror $side 2.9]
+        set line [mirror $side 2.2]
+        rect poly [expr {$gate-0.15}] $ypad [expr {$gate+0.15}] [expr {$yb-1.0}]
+        poly_contact $pad $ypad v
+        mcon $pad $ypad
+        via1 $line $ypad
+        hwire metal1 $ypad $line $pad 0.07
+    }
+
+    # Drains cross between the strips. Each runs in metal 2 out of its upper
+    # column and in metal 1 into its lower one, the same shape mirrored, with
+    # drain_left one step lower so that the two meet only where they cross.
+    # Every column reaches into the gap equally far, whichever level it is
+    # tapped at.
+    set ystep 0.46
+    set ydrop 0.92
+    set yfirst [expr {($yt+$yb)/2+($ystep+$ydrop)/2}]
+    foreach {side y} [list left $yfirst right [expr {$yfirst-$ystep}]] {
+        set upper [mirror $side 2.91]
+        set turn [mirror $side 3.7]
+        set lower [mirror $side 4.09]
+        set ylow [expr {$y-$ydrop}]
+        vwire locali $upper $yt [expr {$yfirst-$ystep}]
+        vwire locali $lower $yb [expr {$yfirst-$ydrop}]
+        mcon $upper $y
+        via1 $upper $y
+        hwire metal2 $y $upper $turn 0.07
+        via1 $turn $y
+        vwire metal1 $turn $y $ylow 0.07
+        hwire metal1 $ylow $turn $lower 0.07
+        mcon $lower $ylow
+    }
+
+    # tail down to its device
+    mcon 3.5 -34.1
+    via1 3.5 -34.1
+    vwire metal2 3.5 -34.1 [expr {-40.2-$sense_drop}] 0.1
 
     # LATCH
-    # n-channel pair below the strips, p-channel pair and precharge below the
-    # crossing, gates crossed in poly and local interconnect as in the bitcell.
-    set yln -30.65
+    # n-channel pair beside the input pair, two fingers each on a shared
+    # source, so that the pair's drains carry the least diffusion. The
+    # p-channel pair and the precharge sit below.
+    set yln -29.3
+    set yupper [expr {$ypad-0.45}]
+    set ylower [expr {$yupper-0.5}]
+    foreach side {left right} {
+        set xc [mirror $side 1.37]
+        fet colslice nfet $xc $yln 1.5 0.5 2
+        set source_y -30.6
+        vwire locali $xc $yln $source_y
+        mcon $xc $source_y
+        set drain [mirror $side 2.91]
+        hwire metal1 $source_y $xc $drain 0.07
+        mcon $drain $source_y
+
+        # gates joined below, down to the p-channel gate
+        set gate_lo [mirror $side 0.725]
+        set gate_hi [mirror $side 2.015]
+        rect poly [expr {min($gate_lo,$gate_hi)}] -30.45 [expr {max($gate_lo,$gate_hi)}] -30.18
+        set xg [mirror $side 1.165]
+        rect poly [expr {$xg-0.075}] [expr {-33.3-$sense_drop}] [expr {$xg+0.075}] -30.45
+
+        # drains joined above, down to the crossing and the p-channel drain
+        set outer [mirror $side 0.58]
+        set inner [mirror $side 2.16]
+        foreach x [list $outer $inner] { vwire locali $x $yln -28.2 }
+        hwire locali -28.2 $outer $inner
+        vwire locali $outer $yln $yupper
+        vwire locali [mirror $side 1.385] $yupper [expr {-33.4-$sense_drop}]
+        mcon [mirror $side 1.385] $yupper
+    }
+
+    # Latch crossing, twisted: each node runs on the upper track on its own
+    # side and on the lower track on the far side, so that both see the same
+    # neighbours. latch_right bridges over latch_left in metal 2, and
+    # latch_left carries the same via pads.
+    mcon 0.58 $yupper
+    hwire metal1 $yupper 0.58 3.2 0.07
+    vwire metal1 3.2 $yupper $ylower 0.07
+    hwire metal1 $ylower 3.2 4.2 0.07
+    via1 3.2 $yupper
+    via1 4.2 $ylower
+    mcon 6.42 $yupper
+    hwire metal1 $yupper 3.8 6.42 0.07
+    via1 3.8 $yupper
+    vwire metal2 3.8 $yupper $ylower 0.07
+    hwire metal2 $ylower 2.8 3.8 0.07
+    via1 2.8 $ylower
+    foreach side {left right} {
+        set pad [mirror $side 2.8]
+        set gate [mirror $side 1.165]
+        poly_contact $pad $ylower
+        mcon $pad $ylower
+        rect poly [expr {min($pad,$gate)}] [expr {$ylower-0.075}] [expr {max($pad,$gate)}] [expr {$ylower+0.075}]
+    }
+
+    set ::drop [expr {-$sense_drop}]
     set ylp -34.335
     set ypc -35.125
     rect nwell 0 -38.1 $w -32.65
     foreach side {left right} {
         set xg [mirror $side 1.165]
-        fet colslice nfet $xg $yln 3.0 0.5
         fet colslice pfet $xg $ylp 2.0 0.15
         fet colslice pfet [mirror $side 2.3] $ypc 0.42 0.15 1 0 1
-        set drain [mirror $side 0.77]
-        vwire metal2 $drain [expr {$ys+0.6}] $yln 0.1
-        via1 $drain $yln
-        mcon $drain $yln
-        rect poly [expr {$xg-0.075}] -33.3 [expr {$xg+0.075}] -32.2
-        set node_lo [mirror $side 1.3]
-        set node_hi [mirror $side 1.645]
-        rect locali [expr {min($node_lo,$node_hi)}] -33.4 [expr {max($node_lo,$node_hi)}] -32.1
         hwire locali -35.1 [mirror $side 1.385] [mirror $side 2.08]
         set supply [mirror $side 0.945]
         mcon $supply -34.6
@@ -423,14 +526,11 @@ proc draw_sense_amp {} {
         via1 [mirror $side 1.6] -35.1
         vwire metal2 [mirror $side 1.6] -35.1 -38.2 0.1
     }
-    rect poly 1.165 -33.075 3.0 -32.925
-    poly_contact 3.0 -33.0
-    rect poly 4.0 -32.675 5.835 -32.525
-    poly_contact 4.0 -32.6
-    hwire locali -32.6 1.3 4.2
-    hwire locali -33.0 2.8 5.7
+
+    # sense enable to the precharge gates and down to the tail
     hwire locali -35.655 2.3 4.7
     stack 3.0 -35.655
+    stack 4.0 -35.655
     across metal3 -35.655 0.15
     label_at sae metal3 [expr {$w/2}] -35.655
     rail -36.35
@@ -478,14 +578,21 @@ proc draw_sense_amp {} {
         hwire metal2 -42.25 $out [mirror $side 1.6] 0.1
         vwire metal2 [mirror $side 1.6] -42.25 -44.07 0.1
     }
-    fet colslice nfet 3.72 -40.7 2.0 0.15 1 1 0
-    vwire metal2 3.5 $ys -40.7 0.1
-    via1 3.5 -40.7
-    mcon 3.5 -40.7
-    vwire locali 3.72 -39.425 -35.655
-    vwire locali 3.94 -40.7 -42.25
+
+    # Tail in two fingers either side of its drain, so that it mirrors onto
+    # itself, with one poly bar across both gates for sae
+    foreach x {3.28 3.72} {
+        fet colslice nfet $x -40.2 1.0 0.15
+        rect pc [expr {$x-0.085}] -39.49 [expr {$x+0.085}] -39.32
+    }
+    rect poly 3.115 -39.58 3.885 -39.235
+    rect locali 3.115 -39.49 3.885 -39.32
+    vwire locali 3.5 -39.405 -35.655
+    mcon 3.5 -40.2
+    via1 3.5 -40.2
+    foreach x {3.06 3.94} { vwire locali $x -40.2 -42.25 }
     rail -42.25
-    foreach x {0.68 1.98 3.94 5.02 6.32} { rail_tap p $x -42.25 }
+    foreach x {0.68 1.98 3.06 3.94 5.02 6.32} { rail_tap p $x -42.25 }
 
     # NAND SET-RESET LATCH
     set ycn -43.2
@@ -552,16 +659,19 @@ proc draw_sense_amp {} {
     label_at dout metal2 4.28 -53.3
     rail -53.25
     foreach x {1.0 4.72 6.0} { rail_tap p $x -53.25 }
+    set ::drop 0.0
 }
 
 # Supply straps at the two edges, tied to every rail of their own net
 proc draw_straps {} {
-    global vdd_strap vss_strap cell_height array_top
-    set bottom -53.55
+    global vdd_strap vss_strap cell_height array_top sense_drop
+    set bottom [expr {-53.55-$sense_drop}]
     vwire metal2 $vdd_strap $bottom $array_top 0.12
     vwire metal2 $vss_strap $bottom $array_top 0.12
-    foreach y {-0.55 -18.75 -36.35 -46.7} { via1 $vdd_strap $y }
-    foreach y {-7.3 -21.75 -25.425 -42.25 -53.25} { via1 $vss_strap $y }
+    foreach y {-0.55 -18.75} { via1 $vdd_strap $y }
+    foreach y {-36.35 -46.7} { via1 $vdd_strap [expr {$y-$sense_drop}] }
+    foreach y {-7.3 -21.75 -25.425} { via1 $vss_strap $y }
+    foreach y {-42.25 -53.25} { via1 $vss_strap [expr {$y-$sense_drop}] }
     for {set row 0} {$row <= 16} {incr row} {
         set y [expr {$row*$cell_height}]
         if {$row % 2 == 0} { via1 $vss_strap $y } else { via1 $vdd_strap $y }
@@ -591,7 +701,7 @@ proc pin {name layer x y} {
 }
 
 proc draw_block0 {} {
-    global width track_top track_pitch cell_height vdd_strap vss_strap
+    global width track_top track_pitch cell_height vdd_strap vss_strap sense_drop
     fresh block0
     for {set b 0} {$b < 8} {incr b} {
         set x0 [expr {$b*$width}]
@@ -606,13 +716,13 @@ proc draw_block0 {} {
         pin bl$b metal2 [expr {$x0+0.78}] 66.0
         pin blb$b metal2 [expr {$x0+$width-0.78}] 66.0
         pin din$b metal2 [expr {$x0+3.95}] -22.8
-        pin dout$b metal2 [expr {$x0+4.28}] -53.3
+        pin dout$b metal2 [expr {$x0+4.28}] [expr {-53.3-$sense_drop}]
     }
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$row % 2 == 0 ? $row*$cell_height + 0.73 : ($row+1)*$cell_height - 0.73}]
         pin wl$row metal1 [expr {$width/2}] $y
     }
-    foreach {name y} {pre_n -2.87 sel_n -4.72 sel -6.775 wen -22.325 sae -35.655} {
+    foreach {name y} [list pre_n -2.87 sel_n -4.72 sel -6.775 wen -22.325 sae [expr {-35.655-$sense_drop}]] {
         pin $name metal3 1.8 $y
     }
     pin vdd metal2 $vdd_strap -10.0
