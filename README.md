@@ -124,6 +124,16 @@ result is recorded here.
 |---|---|---|---|---|
 | 2026-12-24 | tt | March C-, 0x55 and 0xAA backgrounds, 640 accesses | 0 bit errors | `signoff sim signoff/drusram.toml march_full --corner tt` on the circuit of commit e20cf75, schematic, 70 minutes of wall time on a shared machine |
 
+The drawn amplifier's offset is a design run of the bench slice_offset in
+signoff/colslice.toml, which no row reads. These runs are on the layout of commit 8e719f1 at tt.
+The sample run draws the kit's mismatch with seeds 1 to 30.
+
+| date | netlist | run | result |
+|---|---|---|---|
+| 2026-12-25 | extracted | `signoff sim signoff/colslice.toml slice_offset --corner tt -j 1` | -1.98 mV |
+| 2026-12-25 | schematic | the same with `--schematic` | -0.07 mV |
+| 2026-12-25 | extracted | the same with `--samples 30` | mean -2.60 mV, sigma 11.7 mV, -22.5 to +22.0 mV |
+
 ## Files
 
 | path | content |

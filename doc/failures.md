@@ -1,12 +1,12 @@
 # Design failures
 
 Each entry is a failure met while building the macro: what failed, its cause and its fix.
-Every figure is from the schematic. In the block entries a figure comes from that block's own
-bench (snm, column, wordline, senseamp or sa_offset) run with `signoff sim` at the corner
-named, while the block was being sized on 2026-12-24, so it describes the sizing of its day and
-not the committed circuit. The leakage figures of a single cell, of the decoder and of the word
-line drivers come from scratch operating-point decks that are not in the tree. The run-time
-entries name their own runs.
+Every figure is from the schematic, except in the drawn slice's entries. In the block entries a
+figure comes from that block's own bench (snm, column, wordline, senseamp or sa_offset) run with
+`signoff sim` at the corner named, while the block was being sized on 2026-12-24, so it
+describes the sizing of its day and not the committed circuit. The leakage figures of a single
+cell, of the decoder and of the word line drivers come from scratch operating-point decks that
+are not in the tree. The run-time entries name their own runs.
 
 ## Bitcell
 
@@ -57,6 +57,46 @@ entries name their own runs.
 - **Slow write from a weak wen.** With wen on a buf_2 and eight drivers, the cell flipped
   1.29 ns after the word line at ss_cold, and wider pull-downs made it worse by loading wen.
   wen is driven by an and4_4, and the flip is 0.62 ns with 2 um pull-downs.
+
+## Drawn slice
+
+The figures here come from the extracted slice, with the bench slice_offset of
+signoff/colslice.toml (`signoff sim signoff/colslice.toml slice_offset --corner tt`, no
+mismatch) on 2026-12-25. The sensitivities come from scratch copies of that run's netlist with
+one capacitor added or removed, which are not in the tree.
+
+- **Offset that follows the last decision, drawn.** The first drawn amplifier (commit 203162c)
+  read -3.93 mV against the 2 mV budget, and -0.07 mV on the schematic. In a scratch copy of the
+  deck whose preset firing reads 1 instead of 0, the same slice read +3.39 mV, so about 3.7 mV
+  followed the previous decision and only -0.27 mV was fixed. Only the latch nodes are precharged, and in the 3.9 ns
+  that sae is low the pair's drains recharge through the latch nfets, the one pulled down last
+  still behind. The extracted drain and latch wiring slows that recharge. With the fixes below
+  the slice reads -1.98 mV, of which 1.98 mV follows the decision and 0.00 mV is fixed.
+- **Drain diffusion counted twice.** The strip's dummies had gate, drain and source on the drain
+  they stood on. Magic's ext2spice then gave one dummy terminal the whole node's diffusion
+  (3.19 um2 and 24.9 um) on top of each device's own share, so each drain carried 5.5 um2 of
+  junction against 3.2 um2 drawn. Without the dummies the netlist read -2.71 mV. The dummies are
+  now poly gates on vss.
+- **Capacitance on one side only.** A latch node's capacitance to a quiet net (a supply or a data
+  line) moved the offset by about 50 mV/fF, to sae by about 220 mV/fF and to the tail by about
+  -30 mV/fF, and a drain's to a quiet net by about 14 mV/fF. In the strip the sae stack and the
+  tail gate sat off the centre line, and latch_right saw 0.010 fF more of sae than latch_left.
+  The pair is now a cross-coupled quad that mirrors onto itself with dl and dlb exchanged, and sae
+  and the tail run on the centre line.
+- **Crossings.** The data lines, the drains and the latch nodes must each cross the centre line.
+  With the data line crossing beside the latch crossing, dl coupled 0.274 fF to latch_left and
+  dlb 0.070 fF to latch_right, and the slice read +2.61 mV. The data lines now cross above the
+  pair. The net that bridges a crossing in metal 2 carried 0.05 to 0.08 fF more than its
+  partner, worth about 3 mV at the latch, so each partner now carries the same via pads. The
+  latch crossing is twisted, and the drain columns all reach equally far into the gap between the
+  strips, which brought the fixed part from +0.56 to 0.00 mV.
+- **Coupling between the halves.** Once the two sides matched, the decision memory rose most with
+  coupling from one half to the other: drain to drain about 1.4 mV/fF, drain to the far latch
+  node about 1 mV/fF, latch node to latch node about 0.65 mV/fF, against 0.1 to 0.5 mV/fF to a
+  quiet net. The latch nfets are now two fingers on a shared source, which halves the source
+  diffusion on each drain, and the gap between the strips is 0.5 um taller. What remains (latch
+  to latch 0.76 fF, drain to drain 0.31 fF) is mostly the generator's contact columns beside the
+  gate poly and the drain crossing itself.
 
 ## Control logic and netlist
 
