@@ -133,6 +133,7 @@ The sample run draws the kit's mismatch with seeds 1 to 30.
 | 2026-12-25 | extracted | `signoff sim signoff/colslice.toml slice_offset --corner tt -j 1` | -1.98 mV |
 | 2026-12-25 | schematic | the same with `--schematic` | -0.07 mV |
 | 2026-12-25 | extracted | the same with `--samples 30` | mean -2.60 mV, sigma 11.7 mV, -22.5 to +22.0 mV |
+| 2026-12-25 | schematic | the same with `--samples 30 --schematic` | mean 0.59 mV, sigma 11.1 mV, -20.4 to +28.2 mV |
 
 ## Files
 
