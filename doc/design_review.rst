@@ -44,8 +44,9 @@ Findings of the first round
      - serious
      - A setup and hold sweep of addr against clk on transistors, carried into the model and
        the datasheet.
-     - Not built yet (``setup_hold_sweep``). The decoder's own settling is measured by its
-       block bench (wordline, 0.48 ns at ss_cold on the schematic).
+     - ``make setup-hold`` on transistors with block 0 extracted: setup 0.14 ns at the pins at
+       ss_cold, hold 0.13 ns at ss_cold and 0.04 ns at ff_hot, recorded in the README. The
+       decoder's own settling is measured by its block bench (wordline).
    * - B1
      - The skewed corners were inverted. The kit's sf section makes nfet_01v8 fast and
        pfet_01v8 slow, so the planned hard corners were the easy ones.
@@ -65,9 +66,10 @@ Findings of the first round
        and the model is fitted from the same faulty block.
      - serious
      - The circuit faults became a narrow bitcell pull-down and a minimum-size amplifier pair.
-     - Not built yet (``fault_bitcell_ratio``, ``fault_small_pair``). Note that a ratio-1 cell
-       still reads 180 mV of SNM at nfast_hot on the schematic, so the bitcell fault needs
-       another slip before it can be caught by ``read_snm``.
+     - The faults ``bitcell_swapped`` (access and pull-down widths swapped, 68 mV at nfast_hot
+       and 20 mV at ff_hot) on ``read_snm`` and ``small_pair`` (107 mV of offset sigma) on
+       ``sa_offset``. The plan's ratio-1 cell still reads 180 mV at its worst corner on the
+       schematic and is not caught, so it is a listed miss and not a planted fault.
    * - L5
      - The operating point leaves cells and set-reset latches at mid-rail. Standby read from
        it is milliamps, and a first read into a mid-rail dout mismeasures access.
@@ -87,8 +89,7 @@ Findings of the first round
        junction, about 5 fF of some 30 fF.
      - minor
      - That wire stays an estimate in drusram.
-     - The 5 fF data-line capacitors in drusram. The extracted slice is pending
-       (``colslice_layout``).
+     - The 5 fF data-line capacitors in drusram, beside block0's extracted tracks.
    * - B4
      - The standby budget had no support.
      - minor
@@ -123,7 +124,9 @@ Cases of the second round
        short. The setup and hold sweep must run at ss_cold as well as ff_hot, and the datasheet
        and model must carry the larger hold, or one figure for each corner.
      - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
-       every corner. The sweep itself is pending (``setup_hold_sweep``).
+       every corner. ``make setup-hold`` found the hold at the pins to be 0.13 ns at ss_cold
+       against 0.04 ns at ff_hot, so the case held. Carrying it into the model is pending
+       (``model``).
 
 Findings of the third round
 ---------------------------
@@ -152,7 +155,9 @@ was simulated by the reviewer.
        estimate is that same figure. The timing bench prints which block gave each worst
        figure.
      - The access, split and write rows at ss_cold, nfast_hot and nslow_cold on block 0's
-       extraction, and the ff_hot crossing with wire = 1.11 (``make crossings``).
+       extraction (252 mV of split at ss_cold, from block 1, in the CI run of commit b298a9f),
+       and the ff_hot crossing with wire = 1.11 on the extraction (``make crossings``, 1.62 ns
+       and 1341 mV).
    * - S2
      - One slice is checked but eight are abutted. A word line that stops short of the slice
        edge, or an n-well drawn inside it, passes the slice's own DRC and LVS and breaks the row.
@@ -160,21 +165,26 @@ was simulated by the reviewer.
      - The layout script places the slice eight times as block0, which is checked on its own
        and simulated in every whole-macro bench. The slice carries the data line tracks that
        cross block 0.
-     - DRC and LVS of block0 in ``signoff/colslice.toml``.
+     - DRC (zero errors in the KLayout deck and Magic's full rules) and LVS of block0 in
+       ``signoff/colslice.toml``, which failed nwell.2a at all seven seams in the first layout.
    * - S3
      - A drain imbalance of the ABBA strip is a fixed offset that LVS merges away and the sigma
        statistic removes, so the offset row never sees the drawn amplifier.
      - serious
-     - Both drains of the strip get equal diffusion. A bench on the extracted slice records the
-       amplifier's offset with no mismatch against 2 mV.
-     - The recorded systematic-offset run on the extracted slice (README).
+     - Both drains get equal diffusion, and the pair mirrors onto itself. A bench on the
+       extracted slice records the amplifier's offset with no mismatch against 2 mV.
+     - The recorded run of slice_offset on the extracted slice (README): -3.93 mV on the first
+       ABBA strip, -1.98 mV once the pair was redrawn as two mirrored strips with poly dummies,
+       of which almost all follows the previous decision. The 30-sample sigma on the extracted
+       slice is 11.7 mV.
    * - S4
      - A 30-sample sigma of 9.7 mV has a 95% upper bound of 12.4 mV, over the 12 mV limit, and
        the SNM's 3.5-sigma point was an extrapolation.
      - serious
      - The offset runs 300 samples. The SNM criterion, fixed before the run, is mean minus
        4 sigma above zero, recorded beside the smallest sample with the extrapolation stated.
-     - ``make offset-mismatch`` and ``make snm-mismatch``, recorded in the README.
+     - ``make offset-mismatch`` (8.75 mV sigma over 300 samples at tt) and ``make snm-mismatch``
+       (mean minus 4 sigma 203 mV at nfast_hot), recorded in the README.
    * - S5
      - The timing measurement named a cell node by its schematic path, which the extraction of
        block 0 renames, so access, split and write would go missing at every corner.
@@ -194,7 +204,9 @@ was simulated by the reviewer.
        across it, which delays sae and flatters the word line to sae margin.
      - minor
      - Only the part outside block 0 stays an estimate.
-     - ``spice/drusram.spice`` and its generator.
+     - ``spice/drusram.spice`` and its generator. The extraction showed 15 to 19 fF across
+       block 0 alone, more than the whole 10 fF estimate, so the lines that also cross block 1
+       carry block 0's extracted figure for that run, and sae and wen keep only their route.
    * - M3
      - One crossing repeated a corner.
      - minor
@@ -215,4 +227,5 @@ was simulated by the reviewer.
        took most of the CI time.
      - minor
      - An extracted march at tt is timed before the slice goes into every bench.
-     - The timed run in ``doc/failures.md`` under run time.
+     - The timed run in ``doc/failures.md`` under run time (22 minutes of CPU at tt against 18
+       on the schematic).

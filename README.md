@@ -36,41 +36,183 @@ access drives the eight cells of one word only.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with
-junction areas and estimated wire loads. The run that made each one is named.
+Block 0 is simulated from the extraction of its layout (eight drawn column slices), and block 1
+is the schematic with estimated wire loads. Every other block is the schematic, with junction
+areas and estimated wire loads, in ngspice. The run that made each figure is named.
 
-The figures come from one `signoff run signoff/drusram.toml -j 6` on 2026-12-24 at commit
-e20cf75, all on the schematic. Worst is over the row's corners.
+The figures below come from the `.ci/run` of commit b298a9f on a clean clone on 2026-12-25
+(`signoff run signoff/drusram.toml -j 7`). Worst is over the row's corners. signoff marks a
+run as "on the schematic" whenever any block in it is a schematic, which is true of every
+whole-macro run here.
 
-| row | limit | worst | corner of the worst |
-|---|---|---|---|
-| march, MATS++ bit errors (tt and every corner) | 0 | 0 | all five |
-| read access, clk to dout | 4.0 ns | 2.56 ns | nfast_hot |
-| bitline split at sae | 100 mV | 333 mV | ss_cold |
-| write, word line to cell node | 1.5 ns | 0.23 ns | ss_cold |
-| read SNM | 150 mV | 291 mV | nfast_hot |
-| sense amplifier offset sigma, 30 samples | 12 mV | 9.7 mV | tt |
-| average power at 100 MHz | 0.6 mW | 0.35 mW | tt |
-| standby leakage (stretch) | 500 nA | 1,781 nA, missed | ff_hot |
-| read access (stretch) | 3.0 ns | 2.56 ns | nfast_hot |
+| row | limit | worst | corner of the worst | view |
+|---|---|---|---|---|
+| march, MATS++ bit errors (tt and every corner) | 0 | 0 | all five | block 0 extracted |
+| read access, clk to dout | 4.0 ns | 2.88 ns (2.42 ns at ss_cold) | nfast_hot | block 0 extracted |
+| bitline split at sae | 100 mV | 252 mV | ss_cold | block 0 extracted |
+| write, word line to cell node | 1.5 ns | 0.363 ns | ss_cold | block 0 extracted |
+| write on the drawn slice alone (colslice) | 1.5 ns | 0.466 ns | ss_cold | extracted |
+| read SNM | 150 mV | 291 mV | nfast_hot | schematic |
+| sense amplifier offset sigma, 30 samples | 12 mV | 9.83 mV | tt | schematic |
+| average power at 100 MHz | 0.6 mW | 0.434 mW | tt | block 0 extracted |
+| standby leakage (stretch) | 500 nA | 1,800 nA, missed | ff_hot | block 0 extracted |
+| read access (stretch) | 3.0 ns | 2.88 ns | nfast_hot | block 0 extracted |
 
 The timing bench of the same run gives these figures at each corner (ns, and mV for the split).
-The margins are the edge order that ctrl_edges builds, and latch_close is the part of the hold
-time inside the macro, from clk at 50% to the latch gate at 50%.
+Block 0 gave the worst access and write at every corner, and the worst split at every corner
+but ss_cold, where block 1's longer data line gave it. The margins are the edge order that
+ctrl_edges builds, and latch_close is the part of the hold time inside the macro, from clk at
+50% to the latch gate at 50%.
 
 | corner | access | split | write | pre_n to wl | wl to sae | wl off to pre_n | bs off to latch open | latch_close |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.92 | 1791 | 0.149 | 0.29 | 0.74 | 0.51 | 0.89 | 0.067 |
-| ss_cold | 2.04 | 333 | 0.229 | 0.49 | 0.19 | 1.12 | 1.71 | 0.105 |
-| ff_hot | 1.43 | 1901 | 0.108 | 0.20 | 0.52 | 0.31 | 0.59 | 0.049 |
-| nfast_hot | 2.56 | 1631 | 0.169 | 0.36 | 1.08 | 0.67 | 1.17 | 0.074 |
-| nslow_cold | 2.31 | 1589 | 0.213 | 0.40 | 0.85 | 0.70 | 1.13 | 0.091 |
+| tt | 2.17 | 1307 | 0.237 | 0.19 | 0.84 | 0.50 | 0.93 | 0.067 |
+| ss_cold | 2.42 | 252 | 0.363 | 0.35 | 0.33 | 1.10 | 1.77 | 0.105 |
+| ff_hot | 1.62 | 1359 | 0.180 | 0.12 | 0.60 | 0.30 | 0.62 | 0.049 |
+| nfast_hot | 2.88 | 1239 | 0.269 | 0.23 | 1.20 | 0.67 | 1.23 | 0.074 |
+| nslow_cold | 2.60 | 1126 | 0.331 | 0.28 | 0.96 | 0.68 | 1.18 | 0.091 |
 
-The model, the logic bench, the flow and the drawn slice are not built yet, so their rows are
-open, and the access, split and write rows are judged on the schematic until the slice is
-extracted.
+The read SNM is 397, 405, 357, 291 and 429 mV at tt, ss_cold, ff_hot, nfast_hot and
+nslow_cold. Power at tt is 0.434 mW, and the standby current at tt is 39 nA. The model, the
+logic bench and the flow are not built yet, so their rows are open. Rows not yet met and parts
+not yet built are listed in `signoff/pending`, which CI prints.
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+## Drawn column slice
+
+The slice is 7.00 um wide and 121.73 um tall (852 um2). Each 6T cell takes 7.0 by 4.2 um, and
+block0, eight slices abutted, is 56.0 by 121.73 um (6,817 um2). Word lines cross the slice in
+metal 1 and strap the poly gates, the sense amplifier's input pair is an ABBA strip of two
+fingers a device in two stacked strips (B A over A B) that mirror onto each other with dl and
+dlb exchanged, with poly dummies on vss at both ends, and the slice carries the metal 3 tracks on which
+the eight data line pairs cross block 0 on their way to block 1.
+
+![colslice layout](doc/colslice.png)
+
+`signoff run signoff/colslice.toml` in the `.ci/run` of commit 64d8bc0 (2026-12-25) passed with
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules for colslice
+and for block0, a netgen LVS match for both, and the planted cross-wired finger caught by LVS.
+Its row slice_write writes 0 and 1 into cell 15 of eight extracted slices side by side, driven by
+a schematic wl_driver and kit cells, so that the word line and the controls carry the load of
+eight.
+
+| corner | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
+|---|---|---|---|---|---|
+| slice_write, limit 1.5 ns (extracted) | 0.289 ns | 0.465 ns | 0.222 ns | 0.332 ns | 0.399 ns |
+
+The drawn amplifier's offset with no mismatch, against the plan's budget of 2 mV, comes from
+the bench slice_offset of signoff/colslice.toml, which no row reads: muxes off, word lines low,
+and dl and dlb driven through the slice's ports. These runs are on the layout of commit 8e719f1
+at tt, and the sample runs draw the kit's mismatch with seeds 1 to 30.
+
+| date | netlist | run | result |
+|---|---|---|---|
+| 2026-12-25 | extracted | `signoff sim signoff/colslice.toml slice_offset --corner tt -j 1` | -1.98 mV |
+| 2026-12-25 | schematic | the same with `--schematic` | -0.07 mV |
+| 2026-12-25 | extracted | the same with `--samples 30` | mean -2.60 mV, sigma 11.7 mV, -22.5 to +22.0 mV |
+| 2026-12-25 | schematic | the same with `--samples 30 --schematic` | mean 0.59 mV, sigma 11.1 mV, -20.4 to +28.2 mV |
+
+The -1.98 mV meets the budget with 0.02 mV to spare, and almost all of it follows the previous
+decision rather than a fixed imbalance: the bench presets dout to 0, and a preset of 1 reads
+about +2 mV on the same slice. The pair's drains are not precharged and recharge through the
+latch nfets while sae is low, and the extracted wiring slows that. The extracted 30-sample sigma
+of 11.7 mV is within the 12 mV limit, but its 95% upper bound (about 15.8 mV) is not, and the
+schematic gives 11.1 mV on this bench against 9.8 mV on the leaf bench sa_offset, which the
+locked row reads. No 300-sample run of the extracted slice has been made.
+
+The extraction of block0 gives these wire capacitances (sum of the capacitors to each net,
+`signoff extract signoff/colslice.toml block0`, 2026-12-25). The macro's estimates for block 1
+and the wire corner's excess on block 0's bitlines are typed in from them.
+
+| net | extracted wire |
+|---|---|
+| bitline (bl0, blb0) | 14.9, 15.0 fF |
+| data line inside block0, with its crossing track (dl0, dlb0) | 16.6, 18.0 fF |
+| local word line (wl0) | 11.9 fF |
+| pre_n, sae, wen across block0 | 15.9, 20.6, 14.8 fF |
+| column selects (sel, sel_n) across block0 | 17.0, 15.5 fF |
+
+The wire that stays an estimate is a plain capacitor in the macro's netlist, scaled by the corner
+parameter wire.
+
+| net | estimate |
+|---|---|
+| block 1 bitline, each of bl and blb | 14.9 fF, as extracted in block 0 |
+| block 1 local word line | 11.9 fF, as extracted in block 0 |
+| block 0 bitline above nominal wire | max(wire - 1, 0) times 14.9 fF, since the extraction is nominal |
+| pre_n, col_sel1, col_sel_n1 | 3 fF of route and block 1's run, as extracted across block 0 |
+| sae, wen, col_sel0, col_sel_n0 | 3 fF of route, the rest is in block 0's extraction |
+| bs0, bs1 (beside the word line drivers) | 10 fF |
+| global row select | 5 fF |
+| data line between the blocks, dout inside the macro | 5 fF each |
+
+## Crossings
+
+The timing bench and each block's shortest bench were run once at each crossing that the
+corner ranges allow, with `make -j3 crossings` on 2026-12-25, on the circuit of commit 8048f38
+(block 0 extracted, the other blocks schematic). Each figure comes from its run's
+spec/values.csv. sa_offset is the sigma of the row's 30 samples at the crossing. The bitcell
+bench carries no wire load, so signoff refuses it at the two wire crossings.
+
+| crossing | run | access | split | write | sae margin | read SNM | offset sigma | restore | sense | wl fall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | `--corner ss_cold --at vdd=1.98` | 1.53 ns | 401 mV | 0.228 ns | 0.254 ns | 485 mV | 9.37 mV | 0.529 ns | 0.360 ns | 0.124 ns |
+| ss, 1.62 V, 85 C | `--corner ss_cold --at temp=85` | 2.56 ns | 465 mV | 0.411 ns | 0.573 ns | 388 mV | 10.35 mV | 0.659 ns | 0.559 ns | 0.188 ns |
+| ff, 1.62 V, 85 C | `--corner ff_hot --at vdd=1.62` | 2.32 ns | 1188 mV | 0.248 ns | 0.902 ns | 322 mV | 10.92 mV | 0.454 ns | 0.410 ns | 0.130 ns |
+| ff, 1.98 V, -40 C | `--corner ff_hot --at temp=-40` | 1.46 ns | 1398 mV | 0.154 ns | 0.508 ns | 410 mV | 10.84 mV | 0.387 ns | 0.272 ns | 0.090 ns |
+| ff_hot, wire 1.11 | `--corner ff_hot --at wire=1.11` | 1.62 ns | 1341 mV | 0.184 ns | 0.581 ns | not run | 11.77 mV | 0.418 ns | 0.310 ns | 0.097 ns |
+| ss_cold, wire 0.89 | `--corner ss_cold --at wire=0.89` | 2.42 ns | 311 mV | 0.359 ns | 0.365 ns | not run | 9.14 mV | 0.674 ns | 0.538 ns | 0.194 ns |
+
+No block stopped working and no row or budget was missed at a crossing. The sense enable margin
+(word line at 90% to sae at 50%) is smallest at ss with 1.98 V, where the chain of kit delay
+cells is fastest against the word line path. The offset sigma at a crossing is a 30-sample
+figure, and the 12 mV limit applies at tt.
+
+## Setup and hold
+
+`make setup-hold` moves every input (cs, we, addr and din together) to `launch` ns after the
+source clock's rising edge and reads the pattern back. A failure is a wrong word or bit in a
+read-back. The pattern reads the word written and the words a wrong address would hit, and it
+holds a deselected cycle with we high and reads carrying the complement of their data. Each
+edge is bracketed to 50 ps by a failing and a passing run, on 2026-12-25 on the circuit of
+commit 8048f38 (block 0 extracted). At the sources, setup is 10 ns minus launch and hold is
+launch. At the pins, the clk buffer's delay (0.245 ns at ss_cold, 0.139 ns at ff_hot) and the
+input buffers' (0.105 and 0.174 ns rising and falling at ss_cold, 0.057 and 0.075 ns at ff_hot)
+are taken out, the larger of rising and falling inputs counting.
+
+| figure | corner | passes | fails | at the sources | at the pins |
+|---|---|---|---|---|---|
+| setup | ss_cold | launch = 10.0, 0 bit errors | launch = 10.05, 36 bit errors | 0.00 ns | 0.14 ns |
+| hold | ss_cold | launch = 0.2, 0 bit errors | launch = 0.15, 12 bit errors | 0.20 ns | 0.13 ns |
+| hold | ff_hot | launch = 0.1, 0 bit errors | launch = 0.05, 30 bit errors | 0.10 ns | 0.04 ns |
+
+The input latches set the setup. The hold is largest at ss_cold, where the latch gate's delay
+from the clk pin is longest, and the din latches fail first there. The benches launch their
+inputs 0.3 ns after the edge, 0.1 ns beyond the hold at ss_cold.
+
+## Mismatch
+
+Both runs are make targets outside CI, on the schematic with fixed seeds, run on 2026-12-25 on
+the circuit of commit 7c72ccd (the bitcell and the amplifier are unchanged since).
+
+| figure | samples | mean | sigma | worst sample | criterion | run |
+|---|---|---|---|---|---|---|
+| read SNM at nfast_hot | 300 | 275.2 mV | 18.0 mV | 214.2 mV | mean - 4 sigma = 203.2 mV, above 0 | `make snm-mismatch` |
+| sense amplifier offset at tt | 300 | -1.05 mV | 8.75 mV | 33.3 mV | sigma at most 12 mV | `make offset-mismatch` |
+
+The smallest SNM sample lies 3.4 sigma below the mean, so the 4-sigma point is an extrapolation
+from the fitted sigma. The offset sigma is within the 12 mV limit and above the plan's 8 mV
+budget. Offsets are untrimmed.
+
+## Stability and start-up
+
+The macro holds no linear feedback amplifier and no self-biased block. The sense amplifier is a
+clocked latch with positive feedback and no bias, so no stability or start-up analysis applies.
+The operating point leaves the cells and the amplifiers' set-reset latches at mid-rail, so every
+whole-macro bench writes the words it reads before it reads them: the march writes all 32 words
+first, the timing bench writes words 30 and 31 and reads each once before any measured read, the
+power bench reads only words it has just written, and the setup and hold pattern writes its
+words first. The offset benches fire the amplifier once to preset dout before the firing that
+is measured.
 
 ## Pins
 
@@ -101,8 +243,9 @@ ctrl_edges, so synthesis keeps it as written.
 ## Running it
 
 The project needs `signoff` (the project's sign-off tool), ngspice, Yosys with read_slang,
-tclsh and the SKY130 kit under `$PDK_ROOT` (sky130A). Only a run whose last line is
-SIGNOFF PASS is signed off. While rows are pending, `signoff run` ends with SIGNOFF OPEN.
+Magic, netgen, KLayout, tclsh and the SKY130 kit under `$PDK_ROOT` (sky130A). Only a run whose
+last line is SIGNOFF PASS is signed off. While rows are pending, `signoff run` ends with
+SIGNOFF OPEN.
 
 Run the march at typical and print its bit errors and access time:
 
@@ -111,42 +254,45 @@ make march
 ```
 
 Build everything from source, run the unit tests, run `signoff run` on every configuration in
-`signoff/`, and print the pending list:
+`signoff/` (drusram.toml for the macro, colslice.toml for the drawn slice), and print the
+pending list:
 
 ```
 make check
 ```
 
-`make march-full` runs March C- over both backgrounds at tt. It is too long for CI, so its
-result is recorded here.
+`.ci/run` installs what it uses, runs `make check` with an empty HOME and prints its wall and
+CPU time. The aim is 30 minutes on 8 cores and 180 core-minutes (user and system), so that a
+2-core machine still finishes within its 120-minute limit. It gives the macro's configuration
+one core fewer than the machine has, kept within memory at about 3 GB a whole-macro run, and
+runs the drawn slice's configuration beside it on one core.
+
+| commit | machine | wall | CPU | note |
+|---|---|---|---|---|
+| b298a9f | 8 cores, 23 GB | 28.3 min | 180.6 core-min | clean clone, one other simulation sharing the machine at times |
+| 64d8bc0 | 8 cores, 23 GB | 30.5 min | 183.9 core-min | clean clone, two other simulations sharing the machine |
+
+Longer runs are make targets whose results are recorded above: `make march-full` (March C-
+over both backgrounds at tt), `make crossings`, `make setup-hold`, `make snm-mismatch` and
+`make offset-mismatch`. `make layout` draws the slice and block0 into build/gds/, and `make plot`
+draws doc/colslice.png from the slice's GDS.
 
 | date | corner | pattern | result | run |
 |---|---|---|---|---|
 | 2026-12-24 | tt | March C-, 0x55 and 0xAA backgrounds, 640 accesses | 0 bit errors | `signoff sim signoff/drusram.toml march_full --corner tt` on the circuit of commit e20cf75, schematic, 70 minutes of wall time on a shared machine |
 
-The drawn amplifier's offset is a design run of the bench slice_offset in
-signoff/colslice.toml, which no row reads. These runs are on the layout of commit 8e719f1 at tt.
-The sample run draws the kit's mismatch with seeds 1 to 30.
-
-| date | netlist | run | result |
-|---|---|---|---|
-| 2026-12-25 | extracted | `signoff sim signoff/colslice.toml slice_offset --corner tt -j 1` | -1.98 mV |
-| 2026-12-25 | schematic | the same with `--schematic` | -0.07 mV |
-| 2026-12-25 | extracted | the same with `--samples 30` | mean -2.60 mV, sigma 11.7 mV, -22.5 to +22.0 mV |
-| 2026-12-25 | schematic | the same with `--samples 30 --schematic` | mean 0.59 mV, sigma 11.1 mV, -20.4 to +28.2 mV |
-
 ## Files
 
 | path | content |
 |---|---|
-| spice/ | one subcircuit a file: bitcell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, colslice and drusram |
+| spice/ | one subcircuit a file: bitcell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, colslice, block0 and drusram |
 | rtl/ | sram_ctrl (input latches) and ctrl_edges (kept kit cells that order the edges) |
-| benches/ | ngspice decks: march, timing, snm, sa_offset, power, and the block benches column, senseamp and wordline |
-| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder and stimuli, and the post scripts that measure the march and timing runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts (`tclsh tests/run.tcl`) |
-| doc/ | the design review table and the design failures met so far |
+| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup_hold, the block benches column, senseamp and wordline, and the drawn slice's slice and slice_offset |
+| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder and stimuli, the layout script and its picture, and the post scripts that measure the runs |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts (`tclsh tests/run.tcl`), their cases, and the planted faults |
+| doc/ | the design review table, the design failures met so far and the slice's picture |
 
-spice/drusram.spice, spice/row_decoder.spice and the stimulus files in benches/ are generated
-by the Tcl scripts in scripts/. `make generated` checks that each committed copy matches its
-generator.
+spice/drusram.spice and spice/row_decoder.spice are generated by the Tcl scripts in scripts/, and
+`make generated` checks that each committed copy matches its generator. The stimuli are typed out
+into build/stim/ by scripts/stimulus.tcl before any bench runs, and are not committed.

@@ -181,3 +181,20 @@ one capacitor added or removed, which are not in the tree.
 - **Whole CI run.** `.ci/run` on a clean clone of commit db5831b took 28.4 minutes on the 8-core
   machine with `signoff run -j 6` (2026-12-24), within the 45-minute budget. March C- over both
   backgrounds at tt took 70 minutes on its own, so it stays a make target.
+- **Set-up figure from a plain run.** The 224 s of expansion above came from a plain ngspice run.
+  signoff's own start-up file sets ng_nomodcheck, and with it the timing deck at tt took 7.2 s
+  of subcircuit and parameter expansion and 2.7 s of parsing (rusage, 2026-12-25), so set-up is
+  no lever. The transient is the cost.
+- **Extracted march at tt.** With block0's extraction in place of its schematic, MATS++ at tt
+  took 1,317 s of CPU for 17,071 points (77 ms a point) against 1,100 s for 17,132 points on the
+  schematic, with 0 bit errors in both (`signoff sim signoff/drusram.toml march --corner tt`,
+  2026-12-25).
+- **Step limits that did not pay.** A 500 ps step limit on the extracted march at tt cut the
+  points to 15,372 but took 1,477 s of CPU, because the longer steps need more Newton iterations.
+  A 50 ps limit on the timing bench halved its CPU but moved access at tt from 2.168 to
+  2.225 ns, so it stays at 20 ps. A 250 ps limit on the power bench moved power by 0.2% and
+  saved little. All three limits are unchanged.
+- **CI over its CPU budget.** `.ci/run` on a clean clone of commit b298a9f took 28.3 minutes and
+  180.6 core-minutes (user and system), just over the 180 core-minute budget. The timing bench's
+  closing idle cycle was dropped, and the block benches' stretch rows run at tt only in CI.
+
