@@ -155,7 +155,7 @@ was simulated by the reviewer.
        estimate is that same figure. The timing bench prints which block gave each worst
        figure.
      - The access, split and write rows at ss_cold, nfast_hot and nslow_cold on block 0's
-       extraction (252 mV of split at ss_cold, from block 1, in the CI run of commit b298a9f),
+       extraction (257 mV of split at ss_cold, from block 1, in the CI run of commit 64d8bc0),
        and the ff_hot crossing with wire = 1.11 on the extraction (``make crossings``, 1.62 ns
        and 1341 mV).
    * - S2

@@ -40,40 +40,41 @@ Block 0 is simulated from the extraction of its layout (eight drawn column slice
 is the schematic with estimated wire loads. Every other block is the schematic, with junction
 areas and estimated wire loads, in ngspice. The run that made each figure is named.
 
-The figures below come from the `.ci/run` of commit b298a9f on a clean clone on 2026-12-25
-(`signoff run signoff/drusram.toml -j 7`). Worst is over the row's corners. signoff marks a
+The figures below come from the `.ci/run` of commit 64d8bc0 on a clean clone on 2026-12-25
+(`signoff run signoff/drusram.toml -j 7`), and the run of commit 012584a, whose circuit is the
+same, gave the same figures. Worst is over the row's corners. signoff marks a
 run as "on the schematic" whenever any block in it is a schematic, which is true of every
 whole-macro run here.
 
 | row | limit | worst | corner of the worst | view |
 |---|---|---|---|---|
 | march, MATS++ bit errors (tt and every corner) | 0 | 0 | all five | block 0 extracted |
-| read access, clk to dout | 4.0 ns | 2.88 ns (2.42 ns at ss_cold) | nfast_hot | block 0 extracted |
-| bitline split at sae | 100 mV | 252 mV | ss_cold | block 0 extracted |
-| write, word line to cell node | 1.5 ns | 0.363 ns | ss_cold | block 0 extracted |
-| write on the drawn slice alone (colslice) | 1.5 ns | 0.466 ns | ss_cold | extracted |
+| read access, clk to dout | 4.0 ns | 2.86 ns (2.43 ns at ss_cold) | nfast_hot | block 0 extracted |
+| bitline split at sae | 100 mV | 257 mV | ss_cold | block 0 extracted |
+| write, word line to cell node | 1.5 ns | 0.362 ns | ss_cold | block 0 extracted |
+| write on the drawn slice alone (colslice) | 1.5 ns | 0.465 ns | ss_cold | extracted |
 | read SNM | 150 mV | 291 mV | nfast_hot | schematic |
 | sense amplifier offset sigma, 30 samples | 12 mV | 9.83 mV | tt | schematic |
-| average power at 100 MHz | 0.6 mW | 0.434 mW | tt | block 0 extracted |
-| standby leakage (stretch) | 500 nA | 1,800 nA, missed | ff_hot | block 0 extracted |
-| read access (stretch) | 3.0 ns | 2.88 ns | nfast_hot | block 0 extracted |
+| average power at 100 MHz | 0.6 mW | 0.426 mW | tt | block 0 extracted |
+| standby leakage (stretch) | 500 nA | 1,784 nA, missed | ff_hot | block 0 extracted |
+| read access (stretch) | 3.0 ns | 2.86 ns | nfast_hot | block 0 extracted |
 
 The timing bench of the same run gives these figures at each corner (ns, and mV for the split).
-Block 0 gave the worst access and write at every corner, and the worst split at every corner
+Block 0 gave the worst access and write at every corner, and the smallest split at every corner
 but ss_cold, where block 1's longer data line gave it. The margins are the edge order that
 ctrl_edges builds, and latch_close is the part of the hold time inside the macro, from clk at
 50% to the latch gate at 50%.
 
 | corner | access | split | write | pre_n to wl | wl to sae | wl off to pre_n | bs off to latch open | latch_close |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.17 | 1307 | 0.237 | 0.19 | 0.84 | 0.50 | 0.93 | 0.067 |
-| ss_cold | 2.42 | 252 | 0.363 | 0.35 | 0.33 | 1.10 | 1.77 | 0.105 |
-| ff_hot | 1.62 | 1359 | 0.180 | 0.12 | 0.60 | 0.30 | 0.62 | 0.049 |
-| nfast_hot | 2.88 | 1239 | 0.269 | 0.23 | 1.20 | 0.67 | 1.23 | 0.074 |
-| nslow_cold | 2.60 | 1126 | 0.331 | 0.28 | 0.96 | 0.68 | 1.18 | 0.091 |
+| tt | 2.15 | 1309 | 0.237 | 0.19 | 0.85 | 0.50 | 0.93 | 0.067 |
+| ss_cold | 2.43 | 257 | 0.362 | 0.35 | 0.33 | 1.10 | 1.77 | 0.105 |
+| ff_hot | 1.61 | 1361 | 0.180 | 0.12 | 0.60 | 0.30 | 0.62 | 0.049 |
+| nfast_hot | 2.86 | 1239 | 0.269 | 0.23 | 1.21 | 0.67 | 1.23 | 0.074 |
+| nslow_cold | 2.59 | 1129 | 0.330 | 0.28 | 0.97 | 0.68 | 1.18 | 0.091 |
 
 The read SNM is 397, 405, 357, 291 and 429 mV at tt, ss_cold, ff_hot, nfast_hot and
-nslow_cold. Power at tt is 0.434 mW, and the standby current at tt is 39 nA. The model, the
+nslow_cold. Power at tt is 0.426 mW, and the standby current at tt is 23 nA. The model, the
 logic bench and the flow are not built yet, so their rows are open. Rows not yet met and parts
 not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -235,8 +236,10 @@ read, and it holds through writes and deselected cycles.
 In the low phase the bitlines are precharged and equalised, both column muxes of every bit
 conduct, and the row decoder settles on the latched address. At the rising edge the latches
 close and pre_n rises. Only then does the addressed block's bs rise, which opens one local word
-line, with wen in a write. In a read, sae fires after a chain of kit delay cells from the same
-edge. At the falling edge bs, wen and sae fall first, then pre_n falls, and the latches reopen
+line, with wen in a write. bs and wen are each a two-input AND of pre_n and a select armed from
+the clock, cs and addr[0] (or we) ahead of pre_n, so that a single gate lies between pre_n and
+the word line drivers. In a read, sae fires after a chain of kit delay cells (three dlygate4sd3
+and one dlygate4sd1) from the same edge. At the falling edge bs, wen and sae fall first, then pre_n falls, and the latches reopen
 only once bs is low. This order lives in kit cells instantiated by name in the module
 ctrl_edges, so synthesis keeps it as written.
 
@@ -271,6 +274,11 @@ runs the drawn slice's configuration beside it on one core.
 |---|---|---|---|---|
 | b298a9f | 8 cores, 23 GB | 28.3 min | 180.6 core-min | clean clone, one other simulation sharing the machine at times |
 | 64d8bc0 | 8 cores, 23 GB | 30.5 min | 183.9 core-min | clean clone, two other simulations sharing the machine |
+| 012584a | 8 cores, 23 GB | 26.3 min | 166.4 core-min | clean clone, nothing else running |
+
+The runs that shared the machine show how much the memory-bound simulations slow each other,
+so the figure of the quiet run is the one to hold against the budget. On 2 cores the same work
+is about 83 minutes of wall time, within the 120-minute limit, though not measured.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make snm-mismatch` and
