@@ -267,8 +267,8 @@ make check
 `.ci/run` installs what it uses, runs `make check` with an empty HOME and prints its wall and
 CPU time. The aim is 30 minutes on 8 cores and 180 core-minutes (user and system), so that a
 2-core machine still finishes within its 120-minute limit. It gives the macro's configuration
-one core fewer than the machine has, kept within memory at about 3 GB a whole-macro run, and
-runs the drawn slice's configuration beside it on one core.
+every core of the machine, kept within memory at about 3 GB a whole-macro run (7 on this
+machine), and runs the drawn slice's configuration beside it on one core.
 
 | commit | machine | wall | CPU | note |
 |---|---|---|---|---|
@@ -277,8 +277,8 @@ runs the drawn slice's configuration beside it on one core.
 | 012584a | 8 cores, 23 GB | 26.3 min | 166.4 core-min | clean clone, nothing else running |
 
 The runs that shared the machine show how much the memory-bound simulations slow each other,
-so the figure of the quiet run is the one to hold against the budget. On 2 cores the same work
-is about 83 minutes of wall time, within the 120-minute limit, though not measured.
+so the figure of the quiet run is the one to hold against the budget. A 2-core machine has not
+been tried. Its 166 core-minutes would take at least 83 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make snm-mismatch` and
