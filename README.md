@@ -275,10 +275,11 @@ machine), and runs the drawn slice's configuration beside it on one core.
 | b298a9f | 8 cores, 23 GB | 28.3 min | 180.6 core-min | clean clone, one other simulation sharing the machine at times |
 | 64d8bc0 | 8 cores, 23 GB | 30.5 min | 183.9 core-min | clean clone, two other simulations sharing the machine |
 | 012584a | 8 cores, 23 GB | 26.3 min | 166.4 core-min | clean clone, nothing else running |
+| 389bf34 | 8 cores, 23 GB | 25.3 min | 161.6 core-min | clean clone, nothing else running |
 
 The runs that shared the machine show how much the memory-bound simulations slow each other,
 so the figure of the quiet run is the one to hold against the budget. A 2-core machine has not
-been tried. Its 166 core-minutes would take at least 83 minutes there.
+been tried. Its 162 to 166 core-minutes would take at least 81 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make snm-mismatch` and
