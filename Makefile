@@ -8,11 +8,11 @@ SHELL := /bin/bash
 GENERATED := spice/drusram.spice spice/row_decoder.spice
 STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
-	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
 	layout plot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
-	hold-ff_hot clean
+	hold-ff_hot clock-phases high-ss_cold low-ss_cold high-ff_hot low-ff_hot clean
 
 all: ctrl stimuli layout
 
@@ -50,6 +50,10 @@ $(STIM)/power_stim.sp: scripts/stimulus.tcl
 $(STIM)/setup_hold_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< setup_hold $@ $(STIM)/setup_hold_accesses.txt
+
+$(STIM)/phases_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< phases $@ $(STIM)/phases_accesses.txt
 
 $(STIM)/march_full.sp: benches/march.sp
 	@mkdir -p $(STIM)
@@ -195,6 +199,30 @@ hold-ff_hot: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
 
 setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
+
+# CLOCK HIGH AND LOW
+# clk falls at the deck's parameter high, in ns after each rise, with the period
+# kept at 10 ns, so the low time is 10 - high. Each list brackets the edge.
+PHASES_OUT ?= build/clock_phases
+PHASES_JOBS ?= 1
+HIGH_SS_COLD := 2.0,2.5,3.0
+LOW_SS_COLD := 8.0,7.5,7.0
+HIGH_FF_HOT := 1.2,1.6,2.0
+LOW_FF_HOT := 8.5,8.0,7.5
+
+high-ss_cold: ctrl stimuli layout
+	signoff sim $(CONFIG) clock_phases --corner ss_cold --at high=$(HIGH_SS_COLD) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_ss_cold
+
+low-ss_cold: ctrl stimuli layout
+	signoff sim $(CONFIG) clock_phases --corner ss_cold --at high=$(LOW_SS_COLD) -j $(PHASES_JOBS) --out $(PHASES_OUT)/low_ss_cold
+
+high-ff_hot: ctrl stimuli layout
+	signoff sim $(CONFIG) clock_phases --corner ff_hot --at high=$(HIGH_FF_HOT) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_ff_hot
+
+low-ff_hot: ctrl stimuli layout
+	signoff sim $(CONFIG) clock_phases --corner ff_hot --at high=$(LOW_FF_HOT) -j $(PHASES_JOBS) --out $(PHASES_OUT)/low_ff_hot
+
+clock-phases: high-ss_cold low-ss_cold high-ff_hot low-ff_hot
 
 clean:
 	rm -rf build

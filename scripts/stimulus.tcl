@@ -2,7 +2,8 @@
 # rising edge) and the list of its accesses with the data each read must return.
 # Usage: tclsh stimulus.tcl PATTERN STIM.sp ACCESSES.txt
 # Patterns: mats (MATS++), marchc (March C- over both backgrounds), timing, power,
-# setup_hold (inputs launched at the deck's parameter launch, in ns).
+# setup_hold (inputs launched at the deck's parameter launch, in ns), phases (the
+# setup_hold cycles with clk falling at the deck's parameter high, in ns after each rise).
 # A read's data is checked at its strobe, just before the next rising edge.
 
 set period 10.0
@@ -105,6 +106,11 @@ proc pattern_setup_hold {} {
         [list r $row_a 0xcc 0 0x00] [list r $a 0x5a 0 0xff] [list idle $a 0xff 0]]
 }
 
+# The same cycles, for the sweep of the clock's high and low times.
+proc pattern_phases {} {
+    return [pattern_setup_hold]
+}
+
 # PINS
 set pins {cs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7}
 
@@ -166,7 +172,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     for {set k 0} {$k < $count} {incr k} {
         set rise [expr {$half + $k * $period}]
         lappend clock [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] "{vdd}"
-        lappend clock [expr {$rise + $half - $edge / 2}] "{vdd}" [expr {$rise + $half + $edge / 2}] 0
+        if {$pattern eq "phases"} {
+            lappend clock [format "{(%.4f+high)*1e-9}" [expr {$rise - $edge / 2}]] "{vdd}" \
+                [format "{(%.4f+high)*1e-9}" [expr {$rise + $edge / 2}]] 0
+        } else {
+            lappend clock [expr {$rise + $half - $edge / 2}] "{vdd}" [expr {$rise + $half + $edge / 2}] 0
+        }
     }
     set stop [expr {$half + $count * $period}]
 
@@ -176,6 +187,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts $out ".csparam stop_time=[format %g $stop]e-9"
     if {$pattern eq "setup_hold"} {
         puts $out ".param launch=[format %g $launch]"
+    }
+    if {$pattern eq "phases"} {
+        puts $out ".param high=[format %g $half]"
     }
     puts $out [pwl clk $clock]
     for {set p 0} {$p < [llength $pins]} {incr p} {

@@ -132,3 +132,26 @@ case stimulus_launch_parameter {
         error "access list: $list"
     }
 }
+
+case stimulus_high_parameter {
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary stimulus_phases_[pid]]
+    file mkdir $folder
+    lassign [run_script [file join $root scripts stimulus.tcl] phases [file join $folder stim.sp] [file join $folder list.txt]] code output
+    expect_equal $code 0 "exit code: $output"
+    set fh [open [file join $folder stim.sp]]
+    set text [read $fh]
+    close $fh
+    file delete -force $folder
+    if {![regexp {\n\.param high=5\n} $text]} {
+        error "no default high time"
+    }
+    # rising at 5 ns and falling at 5 ns plus high, then rising again at 15 ns
+    if {![regexp {vclk clk_src 0 PWL\(\n\+ 0\.0000n 0\n\+ 4\.9500n 0\n\+ 5\.0500n \{vdd\}\n\+ \{\(4\.9500\+high\)\*1e-9\} \{vdd\}\n\+ \{\(5\.0500\+high\)\*1e-9\} 0\n\+ 14\.9500n 0\n} $text]} {
+        error "clk does not fall at high: [string range $text [string first vclk $text] [expr {[string first vclk $text] + 200}]]"
+    }
+    # inputs stay at the fixed launch
+    if {![regexp {vcs cs_src 0 PWL\(\n\+ 0\.0000n 0\n\+ 5\.2500n 0\n\+ 5\.3500n \{vdd\}} $text]} {
+        error "cs not launched 0.3 ns after the edge"
+    }
+}
