@@ -68,6 +68,15 @@ case logic_plain_netlist_taken {
 }
 
 # BENCH
+case logic_run_failure {
+    set temp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    expect_error {logic::run $temp logic_test_[pid].log sh -c "echo broken; exit 3"} \
+        "sh failed*broken*" "a program that fails"
+    file delete [file join $temp logic_test_[pid].log]
+    expect_equal [logic::run $temp logic_test_[pid].log sh -c "echo fine"] fine "a program that runs"
+    file delete [file join $temp logic_test_[pid].log]
+}
+
 case logic_bench_missing_netlist {
     set temp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set empty [file join $temp logic_test_[pid]]
