@@ -21,7 +21,13 @@ eforce_right xright.qb 0 vol='v(xright.q) - 2*{vdd}*v(s)'
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
+
+* CURVES
+* Each half cell's transfer curve, for the datasheet's butterfly plot
+wrdata butterfly.txt v(xleft.q) v(xleft.qb) v(xright.q) v(xright.qb)
 
 * ROTATED FRAME
 let u = sqrt(2)*{vdd}*v(s)
