@@ -11,7 +11,7 @@ STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.
 	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
-	layout plot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
+	layout plot gnuplot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
 	hold-ff_hot clock-phases high-ss_cold low-ss_cold high-ff_hot low-ff_hot clean
 
 all: ctrl stimuli layout
@@ -78,7 +78,28 @@ layout: build/gds/colslice.gds build/gds/block0.gds
 doc/colslice.png: build/gds/colslice.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
 
-plot: doc/colslice.png
+# The datasheet's plots, each from its own run. gnuplot is installed here if missing.
+PLOTS_OUT ?= build/plots
+
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+
+doc/read_ss_cold.png: scripts/plot_read.tcl | ctrl stimuli layout gnuplot
+	signoff sim $(CONFIG) timing --corner ss_cold -j 1 --out $(PLOTS_OUT)/timing
+	tclsh scripts/plot_read.tcl $(PLOTS_OUT)/timing/spec/timing/ss_cold/timing.txt $@ 54.5 62 \
+	    "read of word 30 (0x00 to 0xff) at ss_cold, block 0 extracted"
+
+doc/butterfly_nfast_hot.png: scripts/plot_butterfly.tcl benches/snm.sp | gnuplot
+	signoff sim $(CONFIG) snm --corner nfast_hot -j 1 --out $(PLOTS_OUT)/snm
+	tclsh scripts/plot_butterfly.tcl $(PLOTS_OUT)/snm/spec/snm/nfast_hot/butterfly.txt $@ 1.62 \
+	    "read butterfly at nfast_hot (sf, 1.62 V, 85 C), schematic bitcell"
+
+# after make offset-mismatch
+doc/offset_histogram.png: scripts/plot_histogram.tcl | gnuplot
+	tclsh scripts/plot_histogram.tcl build/mismatch/sa_offset sa_offset tt offset_mv 300 2 $@ \
+	    "sense amplifier offset at tt, 300 samples, schematic"
+
+plot: doc/colslice.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png
 
 # GENERATED NETLISTS
 # Each is committed; this rebuilds them in build/ and fails where a committed copy differs.
