@@ -12,7 +12,7 @@ STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
 	layout plot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
-	hold-ff_hot clean
+	hold-ff_hot flow clean
 
 all: ctrl stimuli layout
 
@@ -195,6 +195,11 @@ hold-ff_hot: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
 
 setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
+
+# STOCK FLOW
+# The control logic through OpenROAD-flow-scripts into build/flow, as the flow bench runs it
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 clean:
 	rm -rf build

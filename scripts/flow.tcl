@@ -226,13 +226,27 @@ proc flow::run {work} {
         error "timing the routed design failed, see [file join $out sta.log]"
     }
 
+    print_result [judge $out $corners [dict get $variables REPORTS_DIR] [dict get $variables LOG_DIR] \
+        [file join $out instances.txt] [file join $root rtl ctrl_edges.sv] $kept_prefix] stdout
+}
+
+# JUDGEMENT
+# Reads the timing reports of every corner in OUT, the router's report and log,
+# and the routed instance list. Fails on any missing or unparsed input. Returns
+# the figures, a note for each corner and check, and the kept cells that are
+# missing or resized.
+proc flow::judge {out corners reports logs instance_list ctrl_edges prefix} {
+    if {[llength $corners] == 0} {
+        error "no corner to time"
+    }
+    set notes {}
     set setup ""
     set hold ""
     foreach corner $corners {
         foreach check {setup hold} {
             set rows [endpoint_slacks [read_text [file join $out ${corner}_$check.rpt]]]
             set worst [worst_slack $rows]
-            puts [format "flow: %s %s slack %.4f ns over %d endpoints" $corner $check $worst [llength $rows]]
+            lappend notes [format "%s %s slack %.4f ns over %d endpoints" $corner $check $worst [llength $rows]]
             set current [set $check]
             if {$current eq "" || $worst < $current} {
                 set $check $worst
@@ -240,23 +254,34 @@ proc flow::run {work} {
         }
     }
 
-    set reports [dict get $variables REPORTS_DIR]
-    set logs [dict get $variables LOG_DIR]
     set violations [route_violations [read_text [file join $reports 5_route_drc.rpt]] \
         [read_text [file join $logs 5_2_route.log]]]
 
-    set kept [kept_cells [read_text [file join $root rtl ctrl_edges.sv]]]
-    set problems [check_kept $kept [instances [read_text [file join $out instances.txt]]] $kept_prefix]
+    set kept [kept_cells [read_text $ctrl_edges]]
+    set problems [check_kept $kept [instances [read_text $instance_list]] $prefix]
 
-    puts [format "setup_slack_ns = %.4f" $setup]
-    puts [format "hold_slack_ns = %.4f" $hold]
-    puts "route_violations = $violations"
-    puts "kept_cells = [expr {[llength $kept] - [llength $problems]}]"
+    set figures [dict create \
+        setup_slack_ns [format %.4f $setup] \
+        hold_slack_ns [format %.4f $hold] \
+        route_violations $violations \
+        kept_cells [expr {[llength $kept] - [llength $problems]}]]
+    return [dict create figures $figures notes $notes problems $problems kept [llength $kept]]
+}
+
+# Prints the judgement, and fails where a kept cell is missing or resized.
+proc flow::print_result {result channel} {
+    foreach note [dict get $result notes] {
+        puts $channel "flow: $note"
+    }
+    dict for {name value} [dict get $result figures] {
+        puts $channel "$name = $value"
+    }
+    set problems [dict get $result problems]
+    foreach problem $problems {
+        puts $channel "flow: $problem"
+    }
     if {[llength $problems] > 0} {
-        foreach problem $problems {
-            puts stderr "flow: $problem"
-        }
-        error "[llength $problems] of [llength $kept] kept cells of ctrl_edges are not in the routed netlist as written"
+        error "[llength $problems] of [dict get $result kept] kept cells of ctrl_edges are not in the routed netlist as written"
     }
 }
 
