@@ -12,7 +12,7 @@ STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
 	layout plot snm-mismatch offset-mismatch crossings setup-hold setup-ss_cold hold-ss_cold \
-	hold-ff_hot flow clean
+	hold-ff_hot flow regfile clean
 
 all: ctrl stimuli layout
 
@@ -200,6 +200,12 @@ setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
 # The control logic through OpenROAD-flow-scripts into build/flow, as the flow bench runs it
 flow:
 	tclsh scripts/flow.tcl build/flow
+
+# REGISTER FILE COMPARISON
+# A flip-flop register file through the same flow, its area from the flow's
+# metrics and its power at tt from the Icarus run of the routed netlist. Not in CI.
+regfile:
+	tclsh scripts/regfile.tcl build/regfile
 
 clean:
 	rm -rf build
