@@ -10,16 +10,17 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # CORNERS
-# The kit's slowest and fastest views at the supply's ends. The platform's own
-# typical view still maps the logic in synthesis.
+# The kit's slow view at 1.60 V and 100 C and its fast view at 1.95 V and -40 C.
+# The platform's typical view still maps the logic in synthesis.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # KEPT CELLS
-# ctrl_edges is marked dont_touch before the first resizing step. Ports stay
-# unbuffered, so that its gates drive the array's nets as in the transistor benches.
+# ctrl_edges is marked dont_touch before the first resizing step, and the tree
+# builder leaves its nets alone. Ports stay unbuffered, so that its gates drive
+# the array's nets as in the transistor benches.
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep.tcl
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/skip_tree.tcl
 export DONT_BUFFER_PORTS = 1

@@ -1,5 +1,3 @@
-# Runs the stock OpenROAD flow on sram_ctrl, times the routed logic at every
-# corner of the flow's configuration and checks that ctrl_edges survived.
 # Usage: tclsh scripts/flow.tcl ?WORK? (default $SIGNOFF_DIR/orfs, else build/flow)
 
 namespace eval flow {

@@ -1,5 +1,3 @@
-# Places and routes the flip-flop register file with the stock flow, simulates
-# the routed netlist on the macro's power pattern and prints its area and power.
 # Usage: tclsh scripts/regfile.tcl ?WORK? (default build/regfile)
 
 source [file join [file dirname [info script]] flow.tcl]
