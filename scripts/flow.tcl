@@ -198,7 +198,10 @@ proc flow::run {work} {
 
     file mkdir $work
     set work [file normalize $work]
-    set make_args [list -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work]
+    # Run from the work folder, because the final report writes a scratch file
+    # into the current folder, which must never be the installed flow.
+    set make_args [list -C $work -f [file join $env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work]
     if {[catch {exec make {*}$make_args finish > [file join $work make.log] 2>@1}]} {
         puts stderr [exec tail -n 20 [file join $work make.log]]
         error "the flow failed, see [file join $work make.log]"

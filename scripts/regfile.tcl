@@ -48,7 +48,8 @@ proc regfile::run {work} {
 
     file mkdir $work
     set work [file normalize $work]
-    set make_args [list -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root compare config.mk] WORK_HOME=$work]
+    set make_args [list -C $work -f [file join $env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $root compare config.mk] WORK_HOME=$work]
     if {[catch {exec make {*}$make_args finish > [file join $work make.log] 2>@1}]} {
         puts stderr [exec tail -n 20 [file join $work make.log]]
         error "the flow failed, see [file join $work make.log]"
