@@ -30,9 +30,10 @@ set_disable_timing [get_cells u_edges/u_idle]
 # latch_open falls with the first of clk and pre_n to rise, and that is always
 # clk, so the latches close straight from the clk pin. The arc from pre_n is cut
 # to avoid timing hold against the later closing edge. It also opens the latches
-# at the clk edge, ahead of pre_n, which can only shorten the setup time seen.
+# at the clk edge, ahead of pre_n, which can only lower the setup slack.
 set_disable_timing -from B -to Y [get_cells u_edges/u_open]
 
+# OUTPUTS
 # The outputs drive the array, which has no timing model in this flow, so they
 # carry their loads and no output delay. What STA judges is the input latches:
 # the paths from the input pins to them and their setup and hold at 100 MHz.
