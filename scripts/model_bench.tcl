@@ -280,7 +280,10 @@ proc model::block_times {table vdd amplifiers split_s} {
     set slowest {}
     foreach amplifier $amplifiers {
         lassign $amplifier dout latch direction
-        set t_latch [wave::cross $table $latch $half fall $t_ready]
+        set t_latch [wave::cross $table $latch $half fall $t_sae]
+        if {$t_latch <= $t_ready} {
+            error "$latch resolved before the split reached its sensing level"
+        }
         set t_out [wave::cross $table $dout $half $direction $t_latch]
         if {$slowest eq "" || $t_out - $t_ready > [lindex $slowest 0] + [lindex $slowest 1]} {
             set slowest [list [expr {$t_latch - $t_ready}] [expr {$t_out - $t_latch}]]
@@ -302,7 +305,7 @@ proc model::block_times {table vdd amplifiers split_s} {
 
 proc model::error_pct {model transistor} {
     foreach value [list $model $transistor] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
             error "access '$value' is not a number"
         }
     }
