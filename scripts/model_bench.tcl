@@ -1,8 +1,3 @@
-# Command bench model: measures the blocks of a read at one corner, runs the
-# behavioural model in Icarus with those figures, and holds its read access
-# against a short read of block 0 on transistors at the same corner.
-# Usage, from the project's root under signoff: tclsh scripts/model_bench.tcl
-
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval model {
@@ -627,7 +622,11 @@ proc model::write_file {path text} {
     close $fh
 }
 
-proc model::ngspice {deck log} {
+proc model::ngspice {deck log {table ""}} {
+    file delete -force $log
+    if {$table ne ""} {
+        file delete -force $table
+    }
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed on $deck (see $log): [lindex [split $message \n] 0]"
     }
@@ -697,17 +696,17 @@ proc model::main {} {
     write_file probes.sp [probe_deck $header $netlist $vdd]
     ngspice probes.sp probes.log
     set probe [measures probes.log {cell_current bitline_current dataline_current amplifier_current}]
-    set per_amp [expr {1e-9 / $probe_swing}]
+    set ramp [expr {1e-9 / $probe_swing}]
     set cell_current [expr {abs([dict get $probe cell_current])}]
-    set bitline [expr {$bitline_wire * (1 + max($wire - 1, 0)) + abs([dict get $probe bitline_current]) * $per_amp}]
-    set dataline [expr {$dataline_wire + 5e-15 * $wire + abs([dict get $probe dataline_current]) * $per_amp}]
-    set amplifier [expr {abs([dict get $probe amplifier_current]) * $per_amp}]
+    set bitline [expr {$bitline_wire * (1 + max($wire - 1, 0)) + abs([dict get $probe bitline_current]) * $ramp}]
+    set dataline [expr {$dataline_wire + 5e-15 * $wire + abs([dict get $probe dataline_current]) * $ramp}]
+    set amplifier [expr {abs([dict get $probe amplifier_current]) * $ramp}]
     set split [expr {($bitline + $dataline) * $sense_mv * 1e-3 / $cell_current}]
 
     # BLOCKS
     write_file blocks.sp [block_deck $header $netlist $root $vdd $loads $amplifiers $cell_current \
         [expr {$bitline + $dataline - $amplifier - $amplifier_wire}]]
-    ngspice blocks.sp blocks.log
+    ngspice blocks.sp blocks.log blocks.txt
     set times [block_times [wave::read blocks.txt] $vdd \
         {{v(dout_one) v(xamp0.xslice0_xsa_latch_left) rise} {v(dout_zero) v(xamp1.xslice1_xsa_latch_right) fall}} $split]
 
@@ -732,6 +731,7 @@ proc model::main {} {
     dict for {name value} $parameters {
         lappend options [format "-Pmodel_tb.%s=%.6g" $name $value]
     }
+    file delete -force model.vvp model.log
     if {[catch {exec iverilog -g2012 -o model.vvp {*}$options \
             [file join $root rtl drusram_model.sv] [file join $root benches model model_tb.sv] > model_build.log 2>@1} message]} {
         error "iverilog failed (see model_build.log): [lindex [split $message \n] 0]"
@@ -743,7 +743,7 @@ proc model::main {} {
 
     # TRANSISTOR READ
     write_file read.sp [read_deck $header $netlist $root $vdd $edge_ns $read_value]
-    ngspice read.sp read.log
+    ngspice read.sp read.log read.txt
     set reads [list [list [expr {$edge_ns * 1e-9}] $read_value]]
     set transistor_ns [expr {[access_time [wave::read read.txt] $reads $vdd $bits] * $ns}]
 
