@@ -527,9 +527,9 @@ proc model::block_deck {header netlist root vdd loads amplifiers cell_current no
         lappend ic "v(xrow_cell$b.q)=$vdd" "v(xrow_cell$b.qb)=0"
     }
 
-    lappend lines "" "* AMPLIFIERS" {*}$amplifiers
+    lappend lines "" "* AMPLIFIERS" "* block 0's eight, cut from its extraction" {*}$amplifiers
     set half [expr {$vdd / 2.0}]
-    set word_line "(0.5 + 0.5*tanh((v(lwl0_15) - $half)/[expr {0.02 * $vdd}]))"
+    set word_line "(0.5 + 0.5*tanh((v(lwl0_15) - [format %.4g $half])/[format %.4g [expr {0.02 * $vdd}]]))"
     lappend lines "* Both inputs start at vdd. The cell current flows once the word line passes" \
         "* 50% and fades only as the line nears ground." \
         "xamp0 dl_one dlb_one sae dout_one vdd vss amplifier0" \
@@ -551,9 +551,8 @@ proc model::block_deck {header netlist root vdd loads amplifiers cell_current no
         lappend outputs spare_out$b
     }
     lappend lines "" {*}[dout_load_lines $outputs]
-    lappend lines "" "* The amplifiers' inputs and the flip-flops leave nodes that only leakage" \
-        "* defines. Without a shunt on every node the operating point fell back to" \
-        "* gmin and source stepping and took about 50 s. 1 Tohm draws under 2 pA." \
+    lappend lines "" "* Without a shunt on every node the operating point fell back to gmin and" \
+        "* source stepping and took about 50 s. 1 Tohm draws under 2 pA." \
         ".option rshunt=1e12" ".ic [join $ic]" ""
     set stop [format %.3fn [expr {$edge_ns + 7.5}]]
     lappend lines {*}[control_end {v(clk) v(pre_n) v(bs0) v(lwl0_15) v(sae) v(xamp0.xslice0_xsa_latch_left) v(xamp1.xslice1_xsa_latch_right) v(dout_one) v(dout_zero)} $stop blocks.txt]
