@@ -14,11 +14,12 @@ namespace eval model {
     variable sense_mv 100.0
     variable probe_swing 0.2
 
-    # clk source edges in ns, 100 ps wide, and the input launch after them
+    # clk source rising edge and clock period, ns
     variable edge_ns 1.0
     variable period_ns 10.0
+
+    # word 30 in the transistor read, dout starting at its complement
     variable read_value 0x55
-    variable launch_ns 0.3
 }
 
 # PARSING
@@ -141,7 +142,7 @@ proc model::largest {caps nets} {
 # the cut puts on each port from the amplifier's nets.
 proc model::cut_amplifier {lines prefix ports name} {
     set text [list ".subckt $name dl dlb sae dout vdd vss"]
-    set inside [dict create]
+    set port_farads [dict create]
     foreach port {dl dlb sae vdd vss} {
         dict set port_farads $port 0.0
     }
@@ -361,47 +362,20 @@ proc model::deck_head {title header netlist args} {
     return $lines
 }
 
-# Source edges of 100 ps, clk rising at each of edges (ns) and falling half a period later.
-proc model::clock_pwl {edges} {
+# Input pins through kit buffers from sources with 100 ps edges, as the harness
+# drives them, with clk rising at edge (ns) and the address held at word.
+proc model::pin_lines {word edge} {
     variable period_ns
-    set points [list 0 0]
-    foreach edge $edges {
-        set fall [expr {$edge + $period_ns / 2}]
-        lappend points [format %.3fn [expr {$edge - 0.05}]] 0 [format %.3fn [expr {$edge + 0.05}]] {{vdd}} \
-            [format %.3fn [expr {$fall - 0.05}]] {{vdd}} [format %.3fn [expr {$fall + 0.05}]] 0
-    }
-    return "pwl([join $points])"
-}
-
-# Input pins through kit buffers, as the harness drives them. words lists the
-# address of each access, the first one held from the start and each next one
-# launched after the edge before its own.
-proc model::pin_lines {words edges} {
-    variable launch_ns
-    set lines [list "* PINS" "* Every input but din comes through a kit buffer from a source with 100 ps edges, as in the harness." \
-        "vclk clk_src 0 [clock_pwl $edges]" \
-        "xbclk clk_src vss vss vio vio clk sky130_fd_sc_hd__buf_2" \
+    set fall [expr {$edge + $period_ns / 2}]
+    set clock [format "pwl(0 0 %.3fn 0 %.3fn {vdd} %.3fn {vdd} %.3fn 0)" \
+        [expr {$edge - 0.05}] [expr {$edge + 0.05}] [expr {$fall - 0.05}] [expr {$fall + 0.05}]]
+    set lines [list "* PINS" "* din is tied to vss, since no write is made." \
+        "vclk clk_src 0 $clock" "xbclk clk_src vss vss vio vio clk sky130_fd_sc_hd__buf_2" \
         "vcs cs_src 0 {vdd}" "xbcs cs_src vss vss vio vio cs sky130_fd_sc_hd__buf_2" \
         "vwe we_src 0 0" "xbwe we_src vss vss vio vio we sky130_fd_sc_hd__buf_2"]
     for {set a 0} {$a < 5} {incr a} {
-        set old [expr {([lindex $words 0] >> $a) & 1}]
-        set points [list 0 [expr {$old ? "{vdd}" : 0}]]
-        for {set i 1} {$i < [llength $words]} {incr i} {
-            set new [expr {([lindex $words $i] >> $a) & 1}]
-            set edge [lindex $edges [expr {$i - 1}]]
-            if {$new != $old} {
-                set t [expr {$edge + $launch_ns}]
-                lappend points [format %.3fn [expr {$t - 0.05}]] [expr {$old ? "{vdd}" : 0}] \
-                    [format %.3fn [expr {$t + 0.05}]] [expr {$new ? "{vdd}" : 0}]
-                set old $new
-            }
-        }
-        if {[llength $points] == 2} {
-            lappend lines "vaddr$a addr${a}_src 0 [lindex $points 1]"
-        } else {
-            lappend lines "vaddr$a addr${a}_src 0 pwl([join $points])"
-        }
-        lappend lines "xba$a addr${a}_src vss vss vio vio addr$a sky130_fd_sc_hd__buf_2"
+        lappend lines "vaddr$a addr${a}_src 0 [expr {($word >> $a) & 1 ? "{vdd}" : 0}]" \
+            "xba$a addr${a}_src vss vss vio vio addr$a sky130_fd_sc_hd__buf_2"
     }
     return $lines
 }
@@ -414,7 +388,7 @@ proc model::supply_lines {} {
 proc model::control_lines {} {
     variable bits
     set din [lrepeat $bits vss]
-    return [list "* CONTROL" "* din stays low, since no write is made." \
+    return [list "* CONTROL" \
         "xctrl clk cs we [names addr 5] $din ra1 ra2 ra3 ra4 [names din_q $bits] pre_n bs0 bs1 col_sel0 col_sel1 col_sel_n0 col_sel_n1 wen sae vdd vss sram_ctrl" \
         "* the route and block 1's run, as in the macro" \
         "cpre_n pre_n vss {(3f + 15.9f)*wire}" "cbs0 bs0 vss {10f*wire}" "cbs1 bs1 vss {10f*wire}" \
@@ -502,7 +476,7 @@ proc model::block_deck {header netlist root vdd loads amplifiers cell_current no
     variable edge_ns
     set lines [deck_head "word line path, sense enable chain and amplifiers" $header $netlist \
         [file join $root build spice sram_ctrl.spice]]
-    lappend lines "" {*}[supply_lines] "" {*}[pin_lines {30} [list $edge_ns]] "" {*}[control_lines]
+    lappend lines "" {*}[supply_lines] "" {*}[pin_lines 30 $edge_ns] "" {*}[control_lines]
     lappend lines "* block 0's share of each line, from its extraction" \
         "cpre_n_block0 pre_n vss [femto [dict get $loads pre_n]]" \
         "ccol_sel0_block0 col_sel0 vss [femto [dict get $loads sel]]" \
@@ -567,7 +541,7 @@ proc model::read_deck {header netlist root vdd edge value} {
     variable bits
     set lines [deck_head "read of block 0 on transistors" $header $netlist \
         [file join $root build spice sram_ctrl.spice]]
-    lappend lines "" {*}[supply_lines] "" {*}[pin_lines {30} [list $edge]] "" {*}[control_lines]
+    lappend lines "" {*}[supply_lines] "" {*}[pin_lines 30 $edge] "" {*}[control_lines]
     lappend lines "" {*}[decoder_lines]
     lappend lines "" "* BLOCK 0, extracted" \
         "xblock0 [names bl $bits] [names blb $bits] [names dl $bits] [names dlb $bits] pre_n col_sel0 col_sel_n0 [names lwl0_ 16] [names din_q $bits] wen sae [names dout $bits] vdd vss block0" \
@@ -643,7 +617,6 @@ proc model::main {} {
     variable bits
     variable rows
     variable edge_ns
-    variable period_ns
     variable sense_mv
     variable probe_swing
     variable setup_ns
