@@ -4,14 +4,15 @@
 // ARRAY
 // Driven by sram_ctrl's outputs. Times are relative to the control edges it sees.
 module drusram_array #(
-  parameter real T_BS_WL_NS   = 0.30,   // bs at 50% to local word line at 50%
-  parameter real T_WRITE_NS   = 0.25,   // local word line at 50% to the flipping cell node at 50%
-  parameter real I_CELL_UA    = 40.0,   // cell read current, bitline at vdd
-  parameter real C_BL_FF      = 30.0,   // bitline: wire, cell junctions, precharge and mux
-  parameter real C_DL_FF      = 30.0,   // data line: wire, both muxes, write driver, amplifier gate
+  // Defaults are the typical corner's, from the model bench and the word line bench.
+  parameter real T_BS_WL_NS   = 0.12,   // bs at 50% to local word line at 50%
+  parameter real T_WRITE_NS   = 0.24,   // local word line at 50% to the flipping cell node at 50%
+  parameter real I_CELL_UA    = 145.0,  // cell read current, bitline at vdd
+  parameter real C_BL_FF      = 22.4,   // bitline: wire, cell junctions, precharge and mux
+  parameter real C_DL_FF      = 30.2,   // data line: wire, both muxes, write driver, amplifier gate
   parameter real V_SENSE_MV   = 100.0,  // split the amplifier needs to resolve
-  parameter real T_SA_NS      = 0.25,   // sae at 50% to the latch resolved
-  parameter real T_OUT_NS     = 0.25    // latch resolved to dout at 50%
+  parameter real T_SA_NS      = 0.17,   // sae at 50% to the latch resolved
+  parameter real T_OUT_NS     = 0.32    // latch resolved to dout at 50%
 ) (
   input  logic [4:1] row_addr,
   input  logic [7:0] din_q,
@@ -33,15 +34,20 @@ module drusram_array #(
   integer     errors = 0;                // misuse seen by the model, read by testbenches
 
   // WORD LINES
+  // bs reaches the word line through a transport delay, so that a pulse shorter
+  // than the driver's delay still opens and closes it.
+  logic [1:0] bs_late = 2'b00;
+
   for (genvar b = 0; b < 2; b++) begin : g_block
     localparam logic BLOCK = b;
     logic [4:1] row_at_bs, row_written;
     initial wl_on[b] = 1'b0;
 
-    always @(bs[b]) begin
-      if (bs[b] === 1'b1) begin
-        row_at_bs = row_addr;
-        #(T_BS_WL_NS);
+    always @(bs[b]) bs_late[b] <= #(T_BS_WL_NS) bs[b];
+    always @(posedge bs[b]) row_at_bs = row_addr;
+
+    always @(bs_late[b]) begin
+      if (bs_late[b] === 1'b1) begin
         wl_on[b]  = 1'b1;
         wl_row[b] = row_at_bs;
         t_wl[b]   = $realtime;
@@ -50,8 +56,7 @@ module drusram_array #(
           errors++;
         end
       end else begin
-        #(T_BS_WL_NS);
-        wl_on[b] = (bs[b] === 1'b0) ? 1'b0 : 1'bx;
+        wl_on[b] = (bs_late[b] === 1'b0) ? 1'b0 : 1'bx;
       end
     end
 
@@ -175,19 +180,20 @@ endmodule
 // PIN-LEVEL MODEL
 // The control edges follow the clk pin by fixed delays, as ctrl_edges gives them.
 module drusram_model #(
+  // Defaults are the typical corner's. The model bench sets every one at its corner.
   parameter real T_CLK_PRE_NS = 0.30,   // clk pin rising to pre_n at 50%
-  parameter real T_CLK_BS_NS  = 0.50,   // clk pin rising to bs at 50%
-  parameter real T_CLK_SAE_NS = 1.30,   // clk pin rising to sae at 50%, through the delay chain
+  parameter real T_CLK_BS_NS  = 0.59,   // clk pin rising to bs at 50%
+  parameter real T_CLK_SAE_NS = 1.66,   // clk pin rising to sae at 50%, through the delay chain
   parameter real T_CLK_OFF_NS = 0.20,   // clk pin falling to bs, wen and sae at 50%
   parameter real T_OFF_PRE_NS = 0.30,   // bs falling to pre_n falling, both at 50%
-  parameter real T_BS_WL_NS   = 0.30,
-  parameter real T_WRITE_NS   = 0.25,
-  parameter real I_CELL_UA    = 40.0,
-  parameter real C_BL_FF      = 30.0,
-  parameter real C_DL_FF      = 30.0,
+  parameter real T_BS_WL_NS   = 0.12,
+  parameter real T_WRITE_NS   = 0.24,
+  parameter real I_CELL_UA    = 145.0,
+  parameter real C_BL_FF      = 22.4,
+  parameter real C_DL_FF      = 30.2,
   parameter real V_SENSE_MV   = 100.0,
-  parameter real T_SA_NS      = 0.25,
-  parameter real T_OUT_NS     = 0.25,
+  parameter real T_SA_NS      = 0.17,
+  parameter real T_OUT_NS     = 0.32,
   parameter real T_SETUP_NS   = 0.14,
   parameter real T_HOLD_NS    = 0.13
 ) (
