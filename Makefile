@@ -99,7 +99,13 @@ doc/offset_histogram.png: scripts/plot_histogram.tcl | gnuplot
 	tclsh scripts/plot_histogram.tcl build/mismatch/sa_offset sa_offset tt offset_mv 300 2 $@ \
 	    "sense amplifier offset at tt, 300 samples, schematic"
 
-plot: doc/colslice.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png
+# after make check, from the macro's sign-off run
+doc/access_corners.png: scripts/plot_access.tcl | gnuplot
+	tclsh scripts/plot_access.tcl build/signoff/drusram $@ \
+	    "read access at each corner, block 0 extracted"
+
+plot: doc/colslice.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png \
+	doc/access_corners.png
 
 # GENERATED NETLISTS
 # Each is committed; this rebuilds them in build/ and fails where a committed copy differs.
