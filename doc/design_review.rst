@@ -36,8 +36,9 @@ Findings of the first round
        after bs, wen and sae are low, because the gates read the driven nets themselves.
      - The timing bench prints four order margins at every corner
        (``margin_pre_wl_ns``, ``margin_wl_sae_ns``, ``margin_wl_pre_ns``,
-       ``margin_bs_open_ns``). The flow's check that every kept cell survives is pending
-       (``flow``).
+       ``margin_bs_open_ns``). The flow bench finds all 20 kept cells of ctrl_edges by name
+       in the routed netlist (``flow.kept_cells``), and the fault ``flow_untouched`` (no
+       dont_touch) loses six of them and stops the flow script.
    * - L3
      - Setup and hold run through the hand-written decoder, which static timing never sees.
        An address meeting only the latch's setup left the old row on beside the new one.
@@ -46,7 +47,9 @@ Findings of the first round
        the datasheet.
      - ``make setup-hold`` on transistors with block 0 extracted: setup 0.14 ns at the pins at
        ss_cold, hold 0.13 ns at ss_cold and 0.04 ns at ff_hot, recorded in the README. The
-       decoder's own settling is measured by its block bench (wordline).
+       decoder's own settling is measured by its block bench (wordline). The model's pin
+       checks carry 0.14 ns of setup and 0.13 ns of hold, and the logic bench's directed cases
+       inside each window are flagged.
    * - B1
      - The skewed corners were inverted. The kit's sf section makes nfet_01v8 fast and
        pfet_01v8 slow, so the planned hard corners were the easy ones.
@@ -100,8 +103,8 @@ Findings of the first round
      - The amplifier's input gate load was missing from the data line.
      - minor
      - Counted in the data line and in the model's bitline slew.
-     - The amplifier's real input pair is in every whole-macro bench. The model is pending
-       (``model``).
+     - The amplifier's real input pair is in every whole-macro bench. The model bench measures
+       it as part of the data line load (``model.dataline_ff``, 30.2 fF at tt).
 
 Cases of the second round
 -------------------------
@@ -125,8 +128,8 @@ Cases of the second round
        and model must carry the larger hold, or one figure for each corner.
      - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
        every corner. ``make setup-hold`` found the hold at the pins to be 0.13 ns at ss_cold
-       against 0.04 ns at ff_hot, so the case held. Carrying it into the model is pending
-       (``model``).
+       against 0.04 ns at ff_hot, so the case held. The model carries the larger hold,
+       0.13 ns, at every corner (``model.hold_ns``).
 
 Findings of the third round
 ---------------------------
@@ -229,3 +232,46 @@ was simulated by the reviewer.
      - An extracted march at tt is timed before the slice goes into every bench.
      - The timed run in ``doc/failures.md`` under run time (22 minutes of CPU at tt against 18
        on the schematic).
+
+Cases carried into the model, the logic and the flow
+----------------------------------------------------
+
+Three findings above name a part of the model, the logic bench or the flow. The table keeps
+what each part does about it and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A model that carries the ff_hot hold would pass inputs that fail at ss_cold.
+     - serious
+     - drusram_pins flags any input change within 0.13 ns after the rising edge (the ss_cold
+       hold at the pins) and within 0.14 ns before it, at every corner.
+     - ``model.hold_ns`` and ``model.setup_ns`` at every corner, and the logic bench's directed
+       setup and hold cases, which must be flagged or count as failures.
+   * - B3, O4
+     - The bitcell fault must move a figure of the model, or the model would hide a weak cell.
+     - serious
+     - The model bench measures the cell's read current on the schematic bitcell at its corner.
+     - The model bench at nfast_hot with ``bitcell_swapped`` applied to a copy (2026-12-25):
+       ``model.cell_current_ua`` 123.7 clean and 120.6 faulty, and ``model.bitline_ff`` 23.6
+       and 27.3 fF. The cell current moves by only 2.5%, because either way round the cell
+       reads through a 0.42 um device in series with a 0.84 um one. The fault is caught by
+       ``read_snm``. The short transistor read uses block 0's extraction, which the patch does
+       not touch, so its access did not move.
+   * - O2, L2
+     - The stock flow's buffer removal strips unmarked delay cells and resizes the ordering
+       gates.
+     - serious
+     - Every cell of u_edges and every net on its pins is dont_touch in the flow, the clock
+       tree builder skips them, and the ports stay unbuffered.
+     - The flow bench (``flow.kept_cells`` = 20, ``flow_setup``, ``flow_hold``,
+       ``flow_route``) and the fault ``flow_untouched``, which makes the flow script print the
+       six missing cells and exit.
+

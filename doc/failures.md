@@ -169,6 +169,37 @@ one capacitor added or removed, which are not in the tree.
   the timing script found no v(clk). The waveform reader now also looks a node up by its bare
   name.
 
+## Model, logic bench and flow
+
+- **Schematic amplifier in the model's block run.** The first model bench fitted the sense and
+  output delays on the schematic sense_amp, and the model's access came out 94 ps early at tt
+  (4.3% against the short transistor read), because the schematic has no drawn wiring. The
+  block run now cuts the eight amplifiers out of block0's extraction, and the error at tt is
+  0.2%.
+- **Slow operating point in the model's block run.** Without a shunt the block deck's
+  operating point fell back to gmin and source stepping and took about 50 s. The deck sets
+  `.option rshunt=1e12`, and the whole bench takes 34 to 43 s of CPU a corner.
+- **Zero-delay cells in the logic bench.** With the kit's functional models sae rose at the
+  same instant as bs, before the model's word line had opened, so every read returned X, and
+  pre_n fell together with bs, so the model flagged every selected cycle. The logic bench runs
+  the kit's timing models with an SDF that OpenSTA writes from the tt Liberty and the control
+  outputs' loads.
+- **Missed short bs pulse in the array model.** drusram_array waited out the word line delay
+  inside the process that watched bs, so a bs pulse shorter than that delay left the word line
+  open. bs now reaches the word line through a transport delay, and such a pulse opens and
+  closes it.
+- **Delay cells stripped by the stock flow.** Without dont_touch the flow removed u_ck, u_ck_n,
+  the three dlygate4sd3 cells and u_trim, as the review's O2/L2 case foresaw. Every cell of
+  u_edges and every net on its pins is now dont_touch, and the fault `flow_untouched` keeps the
+  case.
+- **Clock tree stopped at a kept cell.** Clock tree synthesis stopped with ODB-0370, because it
+  tried to buffer in front of the dont_touch inverter u_ck_n. The tree builder now skips the
+  nets of u_edges.
+- **Hold repair on every input.** STA closed the input latches through pre_n, which rises after
+  clk, and hold repair added 0.38 ns of delay cells at the fast corner and 1.2 ns at the slow
+  one. The latches close from clk through u_open before pre_n rises, so the arc from pre_n
+  through u_open is cut in the SDC, and hold is met with no added cell.
+
 ## Run time
 
 - **Set-up and cycle cost of a whole-macro run.** The power deck cut to its 21 clock cycles (20
