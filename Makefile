@@ -232,10 +232,10 @@ setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
 # kept at 10 ns, so the low time is 10 - high. Each list brackets the edge.
 PHASES_OUT ?= build/clock_phases
 PHASES_JOBS ?= 1
-HIGH_SS_COLD := 2.0,2.5,3.0
-LOW_SS_COLD := 8.0,7.5,7.0
-HIGH_FF_HOT := 1.2,1.6,2.0
-LOW_FF_HOT := 8.5,8.0,7.5
+HIGH_SS_COLD := 1.4,1.7
+LOW_SS_COLD := 7.5,7.0
+HIGH_FF_HOT := 1.0,1.2
+LOW_FF_HOT := 9.0,8.75
 
 high-ss_cold: ctrl stimuli layout
 	signoff sim $(CONFIG) clock_phases --corner ss_cold --at high=$(HIGH_SS_COLD) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_ss_cold

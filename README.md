@@ -58,6 +58,12 @@ whole-macro run here.
 | average power at 100 MHz | 0.6 mW | 0.426 mW | tt | block 0 extracted |
 | standby leakage (stretch) | 500 nA | 1,784 nA, missed | ff_hot | block 0 extracted |
 | read access (stretch) | 3.0 ns | 2.86 ns | nfast_hot | block 0 extracted |
+| model access against the transistors | 10% | 0.35% | ss_cold | model against block 0 extracted |
+| logic bench failures | 0 | 0 | tt | Icarus, control netlist at tt Liberty delays |
+| unknown control outputs after reset | 0 | 0 | tt | Icarus |
+| flow setup slack at 100 MHz, 5% derate | 0 ns | 4.90 ns | fast | routed control logic |
+| flow hold slack, 5% derate | 0 ns | 0.205 ns | slow | routed control logic |
+| flow detailed-route violations | 0 | 0 | | routed control logic |
 
 The timing bench of the same run gives these figures at each corner (ns, and mV for the split).
 Block 0 gave the worst access and write at every corner, and the smallest split at every corner
@@ -74,9 +80,59 @@ ctrl_edges builds, and latch_close is the part of the hold time inside the macro
 | nslow_cold | 2.59 | 1129 | 0.330 | 0.28 | 0.97 | 0.68 | 1.18 | 0.091 |
 
 The read SNM is 397, 405, 357, 291 and 429 mV at tt, ss_cold, ff_hot, nfast_hot and
-nslow_cold. Power at tt is 0.426 mW, and the standby current at tt is 23 nA. The model, the
-logic bench and the flow are not built yet, so their rows are open. Rows not yet met and parts
-not yet built are listed in `signoff/pending`, which CI prints.
+nslow_cold. Power at tt is 0.426 mW, and the standby current at tt is 23 nA. Rows not yet met
+are listed in `signoff/pending`, which CI prints.
+
+The datasheet, doc/datasheet.md, gathers these figures per corner with the clock high and low
+times, the behavioural model, the plots and the comparison with a flip-flop register file.
+
+## Model, logic and flow
+
+rtl/drusram_model.sv is the timed behavioural model. Its read access is the later of sae and
+the time the split reaches 100 mV, plus the amplifier's sense and output delays, and its pin
+checks carry the setup (0.14 ns) and hold (0.13 ns, the ss_cold figure) of the setup and hold
+sweep at every corner. The model bench (scripts/model_bench.tcl) measures the parameters at its
+corner from block runs (the schematic bitcell's read current, the bitline and data line
+capacitance of block 0's extraction with the device loads it does not hold, the word line and
+sae paths through the control netlist and decoder, and the amplifiers cut from the extraction),
+runs the model in Icarus, and compares its access with a short read of block 0 on transistors.
+The short read keeps the control netlist, the decoder, block 0's word line drivers and block 0's
+extraction, and reduces block 1 to its precharges, muxes and bitline wire. It costs 34 to 43 s
+of CPU a corner.
+
+| corner | cell current | model access | short read | error | whole macro (timing bench) |
+|---|---|---|---|---|---|
+| tt | 144.8 uA | 2.146 ns | 2.150 ns | 0.20% | 2.15 ns |
+| ss_cold | 97.0 uA | 2.423 ns | 2.432 ns | 0.35% | 2.43 ns |
+| ff_hot | 200.5 uA | 1.605 ns | 1.607 ns | 0.10% | 1.61 ns |
+| nfast_hot | 123.7 uA | 2.853 ns | 2.860 ns | 0.24% | 2.86 ns |
+| nslow_cold | 101.2 uA | 2.577 ns | 2.584 ns | 0.26% | 2.59 ns |
+
+These come from `signoff sim signoff/drusram.toml model --corner C` on commit afa2ed2, and the
+last column from the `.ci/run` of commit 64d8bc0. With the swapped-width bitcell fault applied
+to a copy, the cell current at nfast_hot moves from 123.7 to 120.6 uA, only 2.5%, because either
+way round the cell reads through a 0.42 um device in series with a 0.84 um one.
+
+The logic bench (scripts/logic_bench.tcl) runs the synthesised control netlist in Icarus around
+drusram_array and drusram_pins, with directed and seeded random reads and writes over all 32
+words (2,487 cycles), reads of the other block's word in the same row, deselected cycles with
+we high, dout checked against the last read through writes and deselected cycles, and a
+directed case inside each of the setup and hold windows that the model must flag. The kit
+cells run on their timing models with an SDF that OpenSTA writes from the tt Liberty, because
+with the zero-delay functional models sae rises at the same instant as bs and every read comes
+back unknown. The reset test holds clk and cs low for 5 ns with every register unknown and
+checks the ten control outputs and the latch gate. Both gave 0 at tt, and the planted fault
+that leaves sae ungated by we gave 1,994 failures (1,097 wrong reads and 897 dout changes
+outside a read).
+
+The flow bench (scripts/flow.tcl) runs OpenROAD-flow-scripts on sram_ctrl at 100 MHz on one
+core, with CORNERS = slow fast (the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty), a 5% derate
+and every cell of ctrl_edges dont_touch, and reads the routed result with OpenSTA. It gave
+4.90 ns of setup slack (fast corner), 0.205 ns of hold slack (slow corner), 0 route violations
+and all 20 kept cells by name, in about 55 s of CPU. Static timing sees the input latches, not
+the edge order inside ctrl_edges, which the timing bench measures on transistors. The fault
+`flow_untouched` drops the dont_touch, the flow removes six kept cells, and the script names
+them and stops.
 
 ## Drawn column slice
 
@@ -190,6 +246,26 @@ The input latches set the setup. The hold is largest at ss_cold, where the latch
 from the clk pin is longest, and the din latches fail first there. The benches launch their
 inputs 0.3 ns after the edge, 0.1 ns beyond the hold at ss_cold.
 
+## Clock high and low
+
+`make clock-phases` runs the setup and hold pattern with the clock period held at 10 ns and
+clk falling at the deck's parameter high, in ns after each rise, so the low time is 10 - high.
+Inputs are launched 0.3 ns after the rising edge. A failure is a wrong bit in a read-back. The
+runs were made on 2026-12-25 on the circuit of commit 748eb54 (block 0 extracted).
+
+| figure | corner | passes | fails | runs (high, ns) |
+|---|---|---|---|---|
+| minimum clock high | ss_cold | 1.7 ns, 0 bit errors | 1.4 ns, 34 bit errors | 1.4, 1.7, 2.0, 2.5, 3.0 |
+| minimum clock low | ss_cold | 3.0 ns, 0 bit errors | 2.5 ns, 34 bit errors | 7.0, 7.5, 8.0 |
+| minimum clock high | ff_hot | 1.2 ns, 0 bit errors | 1.0 ns, 32 bit errors | 0.8, 1.0, 1.2, 1.6, 2.0 |
+| minimum clock low | ff_hot | 1.25 ns, 0 bit errors | 1.0 ns, 32 bit errors | 7.5, 8.0, 8.5, 8.75, 9.0, 9.3 |
+
+The high time only has to carry sae and the amplifiers' decision, since the set-reset latches
+hold dout once the amplifiers have fired, so it is shorter than the access time. The low time
+at ss_cold is set by the input latches, which reopen about 2 ns after the falling edge, and
+the row decoder, which must settle on the new address before the next rising edge. tt,
+nfast_hot and nslow_cold were not run.
+
 ## Mismatch
 
 Both runs are make targets outside CI, on the schematic with fixed seeds, run on 2026-12-25 on
@@ -246,7 +322,9 @@ ctrl_edges, so synthesis keeps it as written.
 ## Running it
 
 The project needs `signoff` (the project's sign-off tool), ngspice, Yosys with read_slang,
-Magic, netgen, KLayout, tclsh and the SKY130 kit under `$PDK_ROOT` (sky130A). Only a run whose
+Magic, netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+tclsh and the SKY130 kit under `$PDK_ROOT` (sky130A). `make plot` also needs gnuplot, which it
+installs from Debian's packages when it is missing. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows are pending, `signoff run` ends with
 SIGNOFF OPEN.
 
@@ -282,9 +360,11 @@ so the figure of the quiet run is the one to hold against the budget. A 2-core m
 been tried. Its 162 to 166 core-minutes would take at least 81 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
-over both backgrounds at tt), `make crossings`, `make setup-hold`, `make snm-mismatch` and
-`make offset-mismatch`. `make layout` draws the slice and block0 into build/gds/, and `make plot`
-draws doc/colslice.png from the slice's GDS.
+over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,
+`make snm-mismatch` and `make offset-mismatch`. `make flow` runs the stock flow on the control
+logic into build/flow/, and `make regfile` runs the register-file comparison. `make layout` draws
+the slice and block0 into build/gds/, and `make plot` draws the datasheet's plots into doc/, the
+access plot from the last `make check`.
 
 | date | corner | pattern | result | run |
 |---|---|---|---|---|
@@ -295,12 +375,14 @@ draws doc/colslice.png from the slice's GDS.
 | path | content |
 |---|---|
 | spice/ | one subcircuit a file: bitcell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, colslice, block0 and drusram |
-| rtl/ | sram_ctrl (input latches) and ctrl_edges (kept kit cells that order the edges) |
-| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup_hold, the block benches column, senseamp and wordline, and the drawn slice's slice and slice_offset |
-| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder and stimuli, the layout script and its picture, and the post scripts that measure the runs |
+| rtl/ | sram_ctrl (input latches), ctrl_edges (kept kit cells that order the edges) and drusram_model (the timed behavioural model) |
+| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup_hold, clock_phases, the block benches column, senseamp and wordline, and the drawn slice's slice and slice_offset; the model's and the logic's testbenches under model/ and logic/ |
+| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder and stimuli, the layout script, the post scripts that measure the runs, the model, logic and flow benches, the register-file run and the plot generators |
+| flow/ | the stock flow's configuration, constraints and hooks for the control logic |
+| compare/ | the flip-flop register file that the datasheet compares with, and its flow set-up |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts (`tclsh tests/run.tcl`), their cases, and the planted faults |
-| doc/ | the design review table, the design failures met so far and the slice's picture |
+| doc/ | the datasheet and its plots, the design review table and the design failures |
 
 spice/drusram.spice and spice/row_decoder.spice are generated by the Tcl scripts in scripts/, and
 `make generated` checks that each committed copy matches its generator. The stimuli are typed out
