@@ -162,11 +162,15 @@ extracted. The power bench runs only at tt and ff_hot.
 
 | figure | limit | tt | ff_hot |
 |---|---|---|---|
-| average power at 100 MHz | at most 0.6 mW at tt | 0.426 mW | POWER_FF |
+| average power at 100 MHz | at most 0.6 mW at tt | 0.426 mW | 0.552 mW |
 | standby current | 500 nA at ff_hot (stretch) | 23 nA | 1,784 nA, missed |
 
-The standby stretch target is missed at ff_hot. The leakage of the l = 0.15 um pfets outside
-the cells and decoder has not been budgeted device by device, so the row stays open.
+The standby stretch target is missed at ff_hot. Runs outside CI at ff_hot (2026-12-25, schematic
+blocks) put almost all of it in the sense amplifiers: one amplifier, settled after firing,
+draws 186 nA, about 1.49 uA for the eight, while the 256 cells draw about 26 nA, and an operating
+point of the macro with a supply for each block gave 9 nA for the control logic, 4 nA for the
+decoder, 3 nA for the word line drivers and 14 nA for block 1. No change to the amplifier has
+been tried, so the row stays open.
 
 ## Area
 
@@ -268,6 +272,7 @@ register file's is a routed layout.
 | `make offset-mismatch` on commit 748eb54 | offset histogram |
 | `signoff sim signoff/drusram.toml model --corner C` on commit afa2ed2 | model parameters and access |
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
+| `signoff run signoff/drusram.toml --release` of commit a68efeb, 2026-12-25 | power at ff_hot, the access plot; every other figure it gave equals the `.ci/run` of commit 64d8bc0 |
 
-The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
+Both configurations gave SIGNOFF PASS with `--release` on commit a68efeb. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
 plot_histogram.tcl and plot_access.tcl) and KLayout (scripts/plot_layout.py).
