@@ -130,7 +130,7 @@ xload6 dout6 vss vss vdd vdd load6 sky130_fd_sc_hd__buf_2
 xload7 dout7 vss vss vdd vdd load7 sky130_fd_sc_hd__buf_2
 
 .save v(vdd) v(wl15) v(xslice0.xcell15.q)
-.tran 5p 30.5n
+.tran 20p 30.5n
 
 .control
 set num_threads=1

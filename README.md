@@ -319,6 +319,16 @@ and one dlygate4sd1) from the same edge. At the falling edge bs, wen and sae fal
 only once bs is low. This order lives in kit cells instantiated by name in the module
 ctrl_edges, so synthesis keeps it as written.
 
+## Release
+
+`signoff run signoff/drusram.toml --release -j 6` and `signoff run signoff/colslice.toml
+--release -j 1` were run once on commit a68efeb on 2026-12-25, with the standby row's reason
+in signoff/pending as it now stands. Both ended with SIGNOFF PASS. For drusram every row and the
+four planted faults passed, and the stretch row standby_leakage was printed as missed (1,784 nA
+at ff_hot against 500 nA), which gates nothing. For colslice DRC, LVS, extraction, the row
+slice_write and the layout fault passed. The only item left in signoff/pending is that stretch
+row, with its breakdown: the eight sense amplifiers draw about 1.49 uA of it at ff_hot.
+
 ## Running it
 
 The project needs `signoff` (the project's sign-off tool), ngspice, Yosys with read_slang,
