@@ -228,4 +228,12 @@ one capacitor added or removed, which are not in the tree.
 - **CI over its CPU budget.** `.ci/run` on a clean clone of commit b298a9f took 28.3 minutes and
   180.6 core-minutes (user and system), just over the 180 core-minute budget. The timing bench's
   closing idle cycle was dropped, and the block benches' stretch rows run at tt only in CI.
-
+- **CI over both budgets with the model, logic and flow.** `.ci/run` on a clean clone of commit
+  9040613 took 31.6 minutes and 191.1 core-minutes, with nothing else running. The model bench
+  added about 3 core-minutes and the flow and its fault about 2, and the marches ran slower than
+  in earlier runs (1,480 to 1,762 s a corner, the slowest at nslow_cold setting the wall time).
+  Gear integration took 292 s of CPU against 331 s for the trapezoidal rule on the timing bench
+  at tt and moved access from 2.154 to 2.168 ns, but in the `.ci/run` of commit c02839e every
+  march corner ran past signoff's 30-minute limit and gave no figure, so the macro's benches
+  stay on the trapezoidal rule. The slice bench's step went from 5 ps to 20 ps, which took 42 s
+  against 113 s at ss_cold and gave the same slice_write (0.46504 against 0.465 ns).
