@@ -40,9 +40,9 @@ Block 0 is simulated from the extraction of its layout (eight drawn column slice
 is the schematic with estimated wire loads. Every other block is the schematic, with junction
 areas and estimated wire loads, in ngspice. The run that made each figure is named.
 
-The figures below come from the `.ci/run` of commit 64d8bc0 on a clean clone on 2026-12-25
-(`signoff run signoff/drusram.toml -j 7`), and the run of commit 012584a, whose circuit is the
-same, gave the same figures. Worst is over the row's corners. signoff marks a
+The figures below come from the `.ci/run` of commit 9040613 on a clean clone on 2026-12-25
+(`signoff run signoff/drusram.toml -j 7`). The runs of commits 64d8bc0 and 012584a and the
+`signoff run --release` of commit a68efeb, whose circuit is the same, gave the same figures. Worst is over the row's corners. signoff marks a
 run as "on the schematic" whenever any block in it is a schematic, which is true of every
 whole-macro run here.
 
@@ -108,8 +108,9 @@ of CPU a corner.
 | nfast_hot | 123.7 uA | 2.853 ns | 2.860 ns | 0.24% | 2.86 ns |
 | nslow_cold | 101.2 uA | 2.577 ns | 2.584 ns | 0.26% | 2.59 ns |
 
-These come from `signoff sim signoff/drusram.toml model --corner C` on commit afa2ed2, and the
-last column from the `.ci/run` of commit 64d8bc0. With the swapped-width bitcell fault applied
+These come from the model bench in the `.ci/run` of commit 9040613 (the same figures as
+`signoff sim signoff/drusram.toml model --corner C` on commit afa2ed2), and the last column from
+the timing bench of that run. With the swapped-width bitcell fault applied
 to a copy, the cell current at nfast_hot moves from 123.7 to 120.6 uA, only 2.5%, because either
 way round the cell reads through a 0.42 um device in series with a 0.84 um one.
 

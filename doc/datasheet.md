@@ -73,7 +73,8 @@ dout        ==previous read==================X==new data, held================
                         |<----- access ----->|
 ```
 
-The read of word 30 at ss_cold below comes from the timing bench with block 0 extracted. The
+The read of word 30 at ss_cold below comes from the timing bench with block 0 extracted
+(`signoff sim signoff/drusram.toml timing --corner ss_cold` on commit 748eb54). The
 clk trace is the pin behind its kit buffer, dout0 is one output into its load, and dl0 and dlb0
 are one bit's data lines at the sense amplifier's inputs.
 
@@ -92,7 +93,7 @@ are one bit's data lines at the sense amplifier's inputs.
 ## Timing
 
 Times are from the clk pin at 50%. The access and write figures come from the timing bench in
-the `.ci/run` of commit 64d8bc0 (whole macro on transistors, block 0 extracted). The setup and
+the `.ci/run` of commit 9040613 (whole macro on transistors, block 0 extracted). The setup and
 hold figures come from `make setup-hold` on the circuit of commit 8048f38 (block 0 extracted),
 and the clock high and low figures from `make clock-phases` (block 0 extracted). The circuit has
 not changed since those runs.
@@ -117,7 +118,7 @@ setup and hold pattern back, and a figure is the shortest phase that passed with
 
 The split is the smallest differential at the sense amplifier's inputs when sae crosses 50%,
 and the sae margin runs from the local word line at 90% to sae at 50%. Both come from the timing
-bench of the `.ci/run` of commit 64d8bc0, block 0 extracted. The read static noise margin is
+bench of the `.ci/run` of commit 9040613, block 0 extracted. The read static noise margin is
 the smaller lobe of the bitcell's butterfly with both bitlines at vdd and the word line on,
 from the schematic bitcell in the same run.
 
@@ -143,7 +144,7 @@ fitted sigma, since the smallest of 300 samples lies near 3.4 sigma.
 
 The sense amplifier's offset is found by a search on the amplifier with its data line loads
 (the sa_offset bench, schematic). Its sigma over the specification's 30 fixed-seed samples at
-tt is 9.83 mV in the `.ci/run` of commit 64d8bc0, against a limit of 12 mV. The 300-sample run
+tt is 9.83 mV in the `.ci/run` of commit 9040613, against a limit of 12 mV. The 300-sample run
 below (`make offset-mismatch`, 2026-12-25, on the circuit of commit 748eb54) gives a mean of
 -1.05 mV, a sigma of 8.75 mV, and samples from -33.3 to +29.1 mV.
 
@@ -157,7 +158,7 @@ extracted slice give a sigma of 11.7 mV (colslice's slice_offset bench, layout o
 
 Power is the macro's own vdd current at 100 MHz with alternating reads and writes over changing
 words and data, from the power bench (20 cycles), and standby is the vdd current 150 ns after
-the clock stops low with cs low. Both come from the `.ci/run` of commit 64d8bc0, block 0
+the clock stops low with cs low. Both come from the `.ci/run` of commit 9040613, block 0
 extracted. The power bench runs only at tt and ff_hot.
 
 | figure | limit | tt | ff_hot |
@@ -206,7 +207,8 @@ bitcell, the capacitances from block 0's extraction plus the gate and junction l
 not hold, the word line and sae paths through the control netlist and the decoder on their
 real loads, and the amplifiers cut from the extraction. It then compares the model's access
 with a short read of block 0 on transistors. The table comes from the model bench at each
-corner on commit afa2ed2 (`signoff sim signoff/drusram.toml model --corner C`).
+corner on commit afa2ed2 (`signoff sim signoff/drusram.toml model --corner C`), and the model
+bench in the `.ci/run` of commit 9040613 gave the same figures.
 
 | corner | I_cell | C_bl | C_dl | t_wl | t_sae | t_sense | t_out | model access | short read | error | whole macro |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -265,14 +267,14 @@ register file's is a routed layout.
 
 | run | what it gave |
 |---|---|
-| `.ci/run` of commit 64d8bc0, 2026-12-25 | access, split, write, sae margin, read SNM, slice write, offset sigma over 30 samples, power and standby at every corner listed |
+| `.ci/run` of commit 9040613, 2026-12-25 | access, split, write, sae margin, read SNM, slice write, offset sigma over 30 samples, power and standby at every corner listed |
 | `make setup-hold` on commit 8048f38 | setup and hold |
 | `make clock-phases` on commit 748eb54 | minimum clock high and low |
 | `make snm-mismatch` on commit 7c72ccd | read SNM under mismatch |
 | `make offset-mismatch` on commit 748eb54 | offset histogram |
 | `signoff sim signoff/drusram.toml model --corner C` on commit afa2ed2 | model parameters and access |
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
-| `signoff run signoff/drusram.toml --release` of commit a68efeb, 2026-12-25 | power at ff_hot, the access plot; every other figure it gave equals the `.ci/run` of commit 64d8bc0 |
+| `signoff run signoff/drusram.toml --release` of commit a68efeb, 2026-12-25 | power at ff_hot, the access plot; every other figure it gave equals the `.ci/run` of commit 9040613 |
 
 Both configurations gave SIGNOFF PASS with `--release` on commit a68efeb. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
 plot_histogram.tcl and plot_access.tcl) and KLayout (scripts/plot_layout.py).
