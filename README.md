@@ -324,11 +324,12 @@ ctrl_edges, so synthesis keeps it as written.
 
 `signoff run signoff/drusram.toml --release -j 6` and `signoff run signoff/colslice.toml
 --release -j 1` were run once on commit a68efeb on 2026-12-25, with the standby row's reason
-in signoff/pending as it now stands. Both ended with SIGNOFF PASS. For drusram every row and the
+in signoff/pending as it then stood. The march's run limit and the slice bench's step have
+changed since, and the release was not run again. Both ended with SIGNOFF PASS. For drusram every row and the
 four planted faults passed, and the stretch row standby_leakage was printed as missed (1,784 nA
 at ff_hot against 500 nA), which gates nothing. For colslice DRC, LVS, extraction, the row
-slice_write and the layout fault passed. The only item left in signoff/pending is that stretch
-row, with its breakdown: the eight sense amplifiers draw about 1.49 uA of it at ff_hot.
+slice_write and the layout fault passed. signoff/pending now holds that stretch row, with its
+breakdown (the eight sense amplifiers draw about 1.49 uA of it at ff_hot), and the CI budget.
 
 ## Running it
 
@@ -365,10 +366,19 @@ machine), and runs the drawn slice's configuration beside it on one core.
 | 64d8bc0 | 8 cores, 23 GB | 30.5 min | 183.9 core-min | clean clone, two other simulations sharing the machine |
 | 012584a | 8 cores, 23 GB | 26.3 min | 166.4 core-min | clean clone, nothing else running |
 | 389bf34 | 8 cores, 23 GB | 25.3 min | 161.6 core-min | clean clone, nothing else running |
+| 9040613 | 8 cores, 23 GB | 31.6 min | 191.1 core-min | clean clone, nothing else running, with the model, logic and flow benches; exit 0 |
+| c02839e | 8 cores, 23 GB | 32.1 min | 198.3 core-min | Gear integration; every march corner passed signoff's 30-minute run limit, SIGNOFF FAIL |
+| 868f4d9 | 8 cores, 23 GB | 32.0 min | 188.8 core-min | trapezoidal rule again; two march corners passed the 30-minute run limit, SIGNOFF FAIL |
+| db3d3fe | 8 cores, 23 GB | FINAL_WALL | FINAL_CPU | march run limit 45 minutes; FINAL_NOTE |
 
-The runs that shared the machine show how much the memory-bound simulations slow each other,
-so the figure of the quiet run is the one to hold against the budget. A 2-core machine has not
-been tried. Its 162 to 166 core-minutes would take at least 81 minutes there.
+The budget is not met now. The model bench adds about 3 core-minutes and the flow bench and its
+fault about 2, but most of the growth since commit 389bf34 is in the marches, which took 25 to
+31 minutes a corner in these runs against about 23 before, with nothing else on the machine.
+The slowest march corner sets the wall time. Gear integration, tried to cut it, made the march
+slower. The slice bench's step of 20 ps (from 5 ps) saves about 6 core-minutes with the same
+slice_write figure. The march's pattern and corners are not cut for time, so the overrun stands
+in signoff/pending as ci_budget. A 2-core machine has not been tried. At about 190
+core-minutes it would take at least 95 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,
