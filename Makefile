@@ -3,6 +3,10 @@ BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 CONFIG := signoff/drusram.toml
 JOBS ?= 8
 export TMPDIR ?= /tmp
+# A whole-macro ngspice run holds about 2.3 GB, and such runs slow each other down.
+# glibc's malloc on transparent huge pages cut a 20-cycle march at tt from 138 to 125 s of
+# analysis with the same time points and iterations; it moves memory, not results.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 SHELL := /bin/bash
 
 GENERATED := spice/drusram.spice spice/row_decoder.spice

@@ -237,3 +237,17 @@ one capacitor added or removed, which are not in the tree.
   march corner ran past signoff's 30-minute limit and gave no figure, so the macro's benches
   stay on the trapezoidal rule. The slice bench's step went from 5 ps to 20 ps, which took 42 s
   against 113 s at ss_cold and gave the same slice_write (0.46504 against 0.465 ns).
+- **Device bypass on the march, and huge pages.** Two changes that leave the march's pattern,
+  corners and step alone. ngspice's device bypass (`.option bypass=1`, off by default) lets a
+  transistor whose terminal voltages and currents moved less than the Newton tolerances keep
+  its last evaluation. `signoff sim signoff/drusram.toml march --corner tt` took 1,067 s of CPU
+  with it against 1,305 s without (18% less), both 0 bit errors, with four runs sharing the
+  machine (2026-12-25). On the timing bench it cut 17% of the CPU but moved access by 0.1 ps
+  at tt, 1.4 ps at ss_cold and 1.0 ps at nfast_hot, split at ss_cold by 0.33 mV and one margin
+  by 2.2 ps; on the power bench at ff_hot it moved leakage from 1,784 to 1,791 nA. Those two
+  benches print the datasheet's figures, so only the march bypasses. Separately, glibc's
+  malloc on transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the
+  Makefile) took a plain ngspice run of signoff's march deck at tt, cut to 20 cycles, from
+  138.4 to 125.2 s of analysis with the same 1,952 time points and 10,123 iterations, two runs
+  side by side; on the timing bench at tt, with
+  bypass as well, it gave 220 s of CPU against 282 s for neither.
