@@ -41,8 +41,9 @@ is the schematic with estimated wire loads. Every other block is the schematic, 
 areas and estimated wire loads, in ngspice. The run that made each figure is named.
 
 The figures below come from the `.ci/run` of commit 9040613 on a clean clone on 2026-12-25
-(`signoff run signoff/drusram.toml -j 7`). The runs of commits 64d8bc0 and 012584a and the
-`signoff run --release` of commit a68efeb, whose circuit is the same, gave the same figures. Worst is over the row's corners. signoff marks a
+(`signoff run signoff/drusram.toml -j 7`). The `.ci/run` of commit bf63007 (the march with
+device bypass), the runs of commits 64d8bc0 and 012584a and the `signoff run --release` of
+commit a68efeb, whose circuit is the same, gave the same figures. Worst is over the row's corners. signoff marks a
 run as "on the schematic" whenever any block in it is a schematic, which is true of every
 whole-macro run here.
 
@@ -370,15 +371,21 @@ machine), and runs the drawn slice's configuration beside it on one core.
 | c02839e | 8 cores, 23 GB | 32.1 min | 198.3 core-min | Gear integration; every march corner passed signoff's 30-minute run limit, SIGNOFF FAIL |
 | 868f4d9 | 8 cores, 23 GB | 32.0 min | 188.8 core-min | trapezoidal rule again; two march corners passed the 30-minute run limit, SIGNOFF FAIL |
 | db3d3fe | 8 cores, 23 GB | 31.2 min | 182.1 core-min | march run limit 45 minutes; exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
+| bf63007 | 8 cores, 23 GB | 22.0 min | 125.6 core-min | device bypass in the march, malloc on huge pages; clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
 
-The budget is not met now. The model bench adds about 3 core-minutes and the flow bench and its
-fault about 2, but most of the growth since commit 389bf34 is in the marches, which took 25 to
-31 minutes a corner in these runs against about 23 before, with nothing else on the machine.
-The slowest march corner sets the wall time. Gear integration, tried to cut it, made the march
-slower. The slice bench's step of 20 ps (from 5 ps) saves about 6 core-minutes with the same
-slice_write figure. The march's pattern and corners are not cut for time, so the overrun stands
-in signoff/pending as ci_budget. A 2-core machine has not been tried. At about 190
-core-minutes it would take at least 95 minutes there.
+The budget is met since commit bf63007: 22.0 minutes and 125.6 core-minutes. Two changes made
+it, and neither touches a pattern, a corner, a step or a limit. The march bench lets ngspice
+bypass a transistor whose voltages and currents moved less than the Newton tolerances (18% less
+CPU at tt with the same 0 bit errors); the timing and power benches, whose figures are the
+datasheet's, keep every evaluation. The Makefile puts glibc's malloc on transparent huge pages
+(GLIBC_TUNABLES), which moves memory and no result, and whole-macro runs that share the machine
+slow each other much less with it: in that run a march corner took 15.3 to 17.1 minutes against
+25 to 31 in the runs before, and a timing corner 4.4 to 5.1 minutes against about 5.7. Every
+figure of that run equals the results table above. Earlier, the model bench added about 3
+core-minutes and the flow bench and its fault about 2, Gear integration made the march slower,
+and the slice bench's step of 20 ps (from 5 ps) saved about 6 core-minutes with the same
+slice_write figure (Design failures, Run time). A 2-core machine has not been tried; at about
+126 core-minutes it would take at least 63 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,

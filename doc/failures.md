@@ -249,5 +249,8 @@ one capacitor added or removed, which are not in the tree.
   malloc on transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the
   Makefile) took a plain ngspice run of signoff's march deck at tt, cut to 20 cycles, from
   138.4 to 125.2 s of analysis with the same 1,952 time points and 10,123 iterations, two runs
-  side by side; on the timing bench at tt, with
-  bypass as well, it gave 220 s of CPU against 282 s for neither.
+  side by side; on the timing bench at tt, with bypass as well, it gave 220 s of CPU against
+  282 s for neither.
+  With both, `.ci/run` on a clean clone of commit bf63007 took 22.0 minutes and 125.6
+  core-minutes against 31.2 and 182.1 for commit db3d3fe, with every figure unchanged: a march
+  corner took 15.3 to 17.1 minutes with seven runs sharing the machine, against 25 to 31.
