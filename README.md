@@ -324,13 +324,17 @@ ctrl_edges, so synthesis keeps it as written.
 ## Release
 
 `signoff run signoff/drusram.toml --release -j 6` and `signoff run signoff/colslice.toml
---release -j 1` were run once on commit a68efeb on 2026-12-25, with the standby row's reason
-in signoff/pending as it then stood. The march's run limit and the slice bench's step have
-changed since, and the release was not run again. Both ended with SIGNOFF PASS. For drusram every row and the
-four planted faults passed, and the stretch row standby_leakage was printed as missed (1,784 nA
-at ff_hot against 500 nA), which gates nothing. For colslice DRC, LVS, extraction, the row
-slice_write and the layout fault passed. signoff/pending now holds that stretch row, with its
-breakdown (the eight sense amplifiers draw about 1.49 uA of it at ff_hot), and the CI budget.
+--release -j 1` were first run on commit a68efeb on 2026-12-25. After the march's run limit, the
+slice bench's step, the march's device bypass and the Makefile's huge pages changed, both were
+run again on commit 2b96a77 (`signoff run signoff/drusram.toml --release -j 7` beside
+`signoff run signoff/colslice.toml --release -j 1`, started directly with
+GLIBC_TUNABLES=glibc.malloc.hugetlb=1, 22.7 minutes). Both configurations ended with SIGNOFF
+PASS each time.
+For drusram every row and the four planted faults passed, and the stretch row standby_leakage
+was printed as missed (1,784 nA at ff_hot against 500 nA), which gates nothing; every figure of
+the second run equals the results table above. For colslice DRC, LVS, extraction, the row
+slice_write and the layout fault passed. signoff/pending holds only that stretch row, with its
+breakdown (the eight sense amplifiers draw about 1.49 uA of it at ff_hot).
 
 ## Running it
 
@@ -359,7 +363,9 @@ make check
 CPU time. The aim is 30 minutes on 8 cores and 180 core-minutes (user and system), so that a
 2-core machine still finishes within its 120-minute limit. It gives the macro's configuration
 every core of the machine, kept within memory at about 3 GB a whole-macro run (7 on this
-machine), and runs the drawn slice's configuration beside it on one core.
+machine), and runs the drawn slice's configuration beside it on one core. Every make target sets
+GLIBC_TUNABLES=glibc.malloc.hugetlb=1 for the simulators it starts; a `signoff` command started
+directly runs the same decks without it, more slowly, to the same figures.
 
 | commit | machine | wall | CPU | note |
 |---|---|---|---|---|

@@ -276,5 +276,6 @@ register file's is a routed layout.
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
 | `signoff run signoff/drusram.toml --release` of commit a68efeb, 2026-12-25 | power at ff_hot, the access plot; every other figure it gave equals the `.ci/run` of commit 9040613 |
 
-Both configurations gave SIGNOFF PASS with `--release` on commit a68efeb. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
+Both configurations gave SIGNOFF PASS with `--release` on commit a68efeb, and again on commit
+2b96a77 (the march with device bypass), whose figures equal the `.ci/run` of commit 9040613. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
 plot_histogram.tcl and plot_access.tcl) and KLayout (scripts/plot_layout.py).
