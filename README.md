@@ -180,7 +180,7 @@ locked row reads. No 300-sample run of the extracted slice has been made.
 
 The extraction of block0 gives these wire capacitances (sum of the capacitors to each net,
 `signoff extract signoff/colslice.toml block0`, 2026-12-25). The macro's estimates for block 1
-and the wire corner's excess on block 0's bitlines are typed in from them.
+and the wire corner's excess on block 0's bitlines are set from them in scripts/gen_drusram.tcl.
 
 | net | extracted wire |
 |---|---|
