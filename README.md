@@ -378,8 +378,10 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 868f4d9 | 8 cores, 23 GB | 32.0 min | 188.8 core-min | trapezoidal rule again; two march corners passed the 30-minute run limit, SIGNOFF FAIL |
 | db3d3fe | 8 cores, 23 GB | 31.2 min | 182.1 core-min | march run limit 45 minutes; exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
 | bf63007 | 8 cores, 23 GB | 22.0 min | 125.6 core-min | device bypass in the march, malloc on huge pages; clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
+| 4d0e920 | 8 cores, 23 GB | 22.6 min | 131.2 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
 
-The budget is met since commit bf63007: 22.0 minutes and 125.6 core-minutes. Two changes made
+The budget is met since commit bf63007: 22.0 minutes and 125.6 core-minutes, and 22.6 minutes
+and 131.2 core-minutes for commit 4d0e920. Two changes made
 it, and neither touches a pattern, a corner, a step or a limit. The march bench lets ngspice
 bypass a transistor whose voltages and currents moved less than the Newton tolerances (18% less
 CPU at tt with the same 0 bit errors); the timing and power benches, whose figures are the
