@@ -381,19 +381,19 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 4d0e920 | 8 cores, 23 GB | 22.6 min | 131.2 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
 
 The budget is met since commit bf63007: 22.0 minutes and 125.6 core-minutes, and 22.6 minutes
-and 131.2 core-minutes for commit 4d0e920. Two changes made
-it, and neither touches a pattern, a corner, a step or a limit. The march bench lets ngspice
+and 131.2 core-minutes for commit 4d0e920. Two changes made it, and neither touches a pattern,
+a corner, a step or a limit. The march bench lets ngspice
 bypass a transistor whose voltages and currents moved less than the Newton tolerances (18% less
 CPU at tt with the same 0 bit errors); the timing and power benches, whose figures are the
 datasheet's, keep every evaluation. The Makefile puts glibc's malloc on transparent huge pages
 (GLIBC_TUNABLES), which moves memory and no result, and whole-macro runs that share the machine
 slow each other much less with it: in that run a march corner took 15.3 to 17.1 minutes against
-25 to 31 in the runs before, and a timing corner 4.4 to 5.1 minutes against about 5.7. Every
-figure of that run equals the results table above. Earlier, the model bench added about 3
+25 to 31 in the runs of commits 9040613 to db3d3fe. Every figure of that run equals the results
+table above. Earlier, the model bench added about 3
 core-minutes and the flow bench and its fault about 2, Gear integration made the march slower,
 and the slice bench's step of 20 ps (from 5 ps) saved about 6 core-minutes with the same
 slice_write figure (Design failures, Run time). A 2-core machine has not been tried; at about
-126 core-minutes it would take at least 63 minutes there.
+131 core-minutes it would take at least 66 minutes there.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,

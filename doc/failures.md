@@ -242,7 +242,7 @@ one capacitor added or removed, which are not in the tree.
   transistor whose terminal voltages and currents moved less than the Newton tolerances keep
   its last evaluation. `signoff sim signoff/drusram.toml march --corner tt` took 1,067 s of CPU
   with it against 1,305 s without (18% less), both 0 bit errors, with four runs sharing the
-  machine (2026-12-25). On the timing bench it cut 17% of the CPU but moved access by 0.1 ps
+  machine (2026-12-25; every run in this entry is the whole macro with block 0 extracted). On the timing bench it cut 17% of the CPU but moved access by 0.1 ps
   at tt, 1.4 ps at ss_cold and 1.0 ps at nfast_hot, split at ss_cold by 0.33 mV and one margin
   by 2.2 ps; on the power bench at ff_hot it moved leakage from 1,784 to 1,791 nA. Those two
   benches print the datasheet's figures, so only the march bypasses. Separately, glibc's
@@ -252,5 +252,5 @@ one capacitor added or removed, which are not in the tree.
   side by side; on the timing bench at tt, with bypass as well, it gave 220 s of CPU against
   282 s for neither.
   With both, `.ci/run` on a clean clone of commit bf63007 took 22.0 minutes and 125.6
-  core-minutes against 31.2 and 182.1 for commit db3d3fe, with every figure unchanged: a march
-  corner took 15.3 to 17.1 minutes with seven runs sharing the machine, against 25 to 31.
+  core-minutes against 31.2 and 182.1 for commit db3d3fe, with every figure equal to the
+  README's results table (run of commit 9040613): a march corner took 15.3 to 17.1 minutes with seven runs sharing the machine, against 25 to 31.
