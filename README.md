@@ -379,6 +379,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | db3d3fe | 8 cores, 23 GB | 31.2 min | 182.1 core-min | march run limit 45 minutes; exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
 | bf63007 | 8 cores, 23 GB | 22.0 min | 125.6 core-min | device bypass in the march, malloc on huge pages; clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed |
 | 4d0e920 | 8 cores, 23 GB | 22.6 min | 131.2 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
+| 38e83b7 | 8 cores, 23 GB | 22.2 min | 129.0 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
 
 The budget is met since commit bf63007: 22.0 minutes and 125.6 core-minutes, and 22.6 minutes
 and 131.2 core-minutes for commit 4d0e920. Two changes made it, and neither touches a pattern,
