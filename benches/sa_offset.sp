@@ -1,16 +1,18 @@
-Sense amplifier input offset by bisection, on floating data lines as in the array
+Sense amplifier input offset by a bracketing search, on floating data lines as in the array
 
-.option klu
+.option klu noopiter
+* noopiter: every trial's operating point failed direct Newton iteration and
+* came from gmin stepping; starting there saved 0.3 s a trial, same figures.
 
 .include $ROOT/spice/column.spice
 
 * SEARCH PARAMETERS
-* split is the intended dl minus dlb of the tested read and preset the
-* decision of the read before it. The offset itself is the split measured on
-* the lines just before sae rises, so the currents need not be exact.
-.param split = 0
-.param preset = 0
-.param preset_split = 0.5
+* The split of a read is set by the levels of four sources (preset_bl,
+* preset_blb, test_bl, test_blb), which the search alters between trials, so
+* that the circuit is read once and every trial keeps the sample's mismatch.
+* The offset itself is the split measured on the lines just before sae rises,
+* so the currents need not be exact.
+.param preset_develop = 0.45n
 .param develop = 0.9n
 .param line_cap = 40f
 
@@ -22,10 +24,13 @@ vhigh high_source 0 {vdd}
 * CONTROLS
 * Precharge, a preset read, precharge again, then the tested read, with the
 * edges in the order that sram_ctrl gives them: sae falls before pre_n, and
-* the other block's mux conducts only while pre_n is low.
-vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd} 3.2n {vdd} 3.3n 0 5.5n 0 5.6n {vdd})
-vother other_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3.2n 0 3.3n {vdd} 5.5n {vdd} 5.6n 0)
-vsae sae_source 0 pwl(0 0 2.1n 0 2.2n {vdd} 3n {vdd} 3.1n 0 7.1n 0 7.2n {vdd})
+* the other block's mux conducts only while pre_n is low. The operating point
+* is taken with precharge on. sae stays low for 4.0 ns before the tested read
+* and pre_n low for 2.3 ns, as in the first form of this deck; the preset read
+* develops its 0.5 V in half the time, since only its decision matters.
+vpre pre_source 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.9n {vdd} 2.0n 0 4.2n 0 4.3n {vdd})
+vother other_source 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1.9n 0 2.0n {vdd} 4.2n {vdd} 4.3n 0)
+vsae sae_source 0 pwl(0 0 1.0n 0 1.1n {vdd} 1.7n {vdd} 1.8n 0 5.8n 0 5.9n {vdd})
 xpre_buffer pre_source 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_8
 xsel_buffer high_source 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
 xsel_n_buffer low_source 0 0 vdd vdd sel_n sky130_fd_sc_hd__buf_4
@@ -37,11 +42,17 @@ csae sae 0 {10f*wire}
 
 * READ CURRENTS
 * The addressed cell is replaced by a current that pulls one bitline for a
-* fixed time, by preset_split in the preset read and by split in the tested one.
-ibl bl 0 pwl(0 0 1.2n 0 1.25n {(1 - preset)*preset_split*line_cap/develop} 2.1n {(1 - preset)*preset_split*line_cap/develop} 2.15n 0
-+ 5.8n 0 5.85n {max(-split, 0)*line_cap/develop} 6.7n {max(-split, 0)*line_cap/develop} 6.75n 0)
-iblb blb 0 pwl(0 0 1.2n 0 1.25n {preset*preset_split*line_cap/develop} 2.1n {preset*preset_split*line_cap/develop} 2.15n 0
-+ 5.8n 0 5.85n {max(split, 0)*line_cap/develop} 6.7n {max(split, 0)*line_cap/develop} 6.75n 0)
+* fixed time: in the preset read by 0.5 V over preset_develop, in the tested
+* read by the trial's split over develop. Each window is 1 V while its
+* current flows; a level source holds the split in volts for each line.
+vpreset_window preset_window 0 pwl(0 0 0.5n 0 0.55n 1 0.9n 1 0.95n 0)
+vtest_window test_window 0 pwl(0 0 4.5n 0 4.55n 1 5.4n 1 5.45n 0)
+vpreset_bl preset_bl 0 0
+vpreset_blb preset_blb 0 0
+vtest_bl test_bl 0 0
+vtest_blb test_blb 0 0
+bbl bl 0 i = {line_cap/preset_develop}*v(preset_window)*v(preset_bl) + {line_cap/develop}*v(test_window)*v(test_bl)
+bblb blb 0 i = {line_cap/preset_develop}*v(preset_window)*v(preset_blb) + {line_cap/develop}*v(test_window)*v(test_blb)
 
 * SELECTED COLUMN, BLOCK 0
 * Sixteen cells with their word lines low, and the bitline wire of block 0's extraction
@@ -92,49 +103,75 @@ xspare_amplifier7 vdd spare sae spare_out7 vdd 0 sense_amp
 set num_threads=1
 save v(vdd) v(dout) v(dl) v(dlb) v(sae) v(xamplifier.latch_left) v(xamplifier.latch_right)
 
-* BISECTION, ONCE FOR EACH PRESET
-* The first search starts from bounds of +-0.1 V about 0, the second from
-* +-4 mV about the first one's offset. A bound that fails to bracket the offset
-* becomes the other bound and is moved four times as far out, up to 1 V, so
-* that a badly matched amplifier still gets a figure and not a failed search.
-* Trials then halve the interval until the split measured at the two bounds is
-* within 0.1 mV. A trial reads 1 when dout ends high, and the amplifier's own
-* latch must agree with dout, so that a firing that never resolved cannot pass
-* for a decision. A trial inside the bracket that fails to resolve sits on the
-* offset itself, so its measured split is taken as the figure.
+* SEARCH, ONCE FOR EACH PRESET
+* A trial sets the levels and runs the transient. It reads 1 when dout ends
+* high, and the amplifier's own latch must agree with dout, so that a firing
+* that never resolved cannot pass for a decision. The bracket is kept by these
+* decisions alone.
+* The first trial sits at the search's centre (0 after a 0; after a 1, the
+* middle of the first search's bracket). While one side is unknown, trials step
+* out from the centre to the other side by step, 4 step, 16 step and so on, up
+* to 1 V (step 16 mV after a 0, about one sigma, and 0.4 mV after a 1).
+* Once both sides are known, the latch's regeneration places the next trials.
+* A latch that starts d away from its balance resolves at t0 - tau ln(d), so
+* the two ends of the bracket, low and high, resolved at t_low and t_high, put
+* the offset at (low + rho high) / (1 + rho), rho = exp((t_high - t_low) / tau).
+* The next two trials straddle that estimate by 0.2 mV either side; if it was
+* wrong, the bracket has still shrunk and the estimate is made again from its
+* new ends. After three such rounds trials simply halve the bracket.
+* tau = 55 ps: the time to resolve moved by about 0.12 ns for each factor of
+* e^2 in d, from 0.1 mV to 70 mV either side of the offset, in a sweep of this
+* deck at tt (sample 1). A wrong tau only costs trials, never the bracket.
+* The search stops once the split measured at the bracket's two ends is within
+* 0.5 mV, and the figure is the middle of the two, within 0.25 mV of the
+* offset, which moves a sigma of 12 mV over 30 samples by under 0.01 mV. A
+* trial inside the bracket that fails to resolve sits on the offset itself,
+* so its measured split is taken as the figure.
+* Each trial prints its split, measured split, decision and time to resolve.
 set valid = 1
 set centre = 0
-set reach = 0.1
+set step = 0.016
+let tau = 55e-12
+let straddle = 0.2e-3
+* vectors made after a transient belong to its plot and go with destroy, so
+* every one that a later trial reads is made here first
+let reach = 0
+let rounds = 0
+let trials = 0
+let straddle_upper = 0
 foreach preset 0 1
-  let bound = $centre - $reach
-  set low = "$&bound"
-  let bound = $centre + $reach
-  set high = "$&bound"
+  if $preset = 0
+    alter @vpreset_bl[dc] = 0.5
+    alter @vpreset_blb[dc] = 0
+  else
+    alter @vpreset_bl[dc] = 0
+    alter @vpreset_blb[dc] = 0.5
+  end
   set known_low = 0
   set known_high = 0
   set low_measured = 0
   set high_measured = 0
   set settled = 0
+  set pending = 0
+  set trial = $centre
+  let reach = $step
+  let rounds = 0
   let trials = 0
   while trials < 24
-    if $known_high = 0
-      let trial = $high
+    let level_bl = 0
+    let level_blb = 0
+    if $trial < 0
+      let level_bl = abs($trial)
     else
-      if $known_low = 0
-        let trial = $low
-      else
-        let trial = ($low + $high)/2
-      end
+      let level_blb = $trial
     end
-    set trial = "$&trial"
+    alter @vtest_bl[dc] = $&level_bl
+    alter @vtest_blb[dc] = $&level_blb
     destroy all
-    alterparam split = $trial
-    alterparam preset = $preset
-    reset
-    tran 5p 9n 0 20p
+    tran 5p 7.3n 0 20p
 
     let supply = v(vdd)[0]
-    let sampled = floor(mean(time lt 7.0e-9)*length(time)) - 1
+    let sampled = floor(mean(time lt 5.7e-9)*length(time)) - 1
     let held = v(dout)[sampled]
     let measured = v(dl)[sampled] - v(dlb)[sampled]
     let last = length(time) - 1
@@ -160,6 +197,19 @@ foreach preset 0 1
     if output < 0.1*supply & right < 0.1*supply & left > 0.9*supply
       let decision = 0
     end
+
+    * time to resolve: the latch nodes' difference crosses half the supply,
+    * interpolated between the two points either side
+    let resolved_at = 0
+    if decision > -1
+      let apart = abs(v(xamplifier.latch_left) - v(xamplifier.latch_right))
+      let after = (time gt 5.85e-9)*(apart gt 0.5*supply)
+      let first = length(time) - floor(mean(after)*length(time) + 0.5)
+      if first > 0
+        let resolved_at = time[first - 1] + (0.5*supply - apart[first - 1])/(apart[first] - apart[first - 1])*(time[first] - time[first - 1])
+      end
+    end
+    echo "sa_offset trial: after a $preset, split $trial V, measured $&measured V, decision $&decision, resolved at $&resolved_at s"
     if decision < 0
       if $known_low = 1 & $known_high = 1
         echo "sa_offset: no clean decision at split $&measured V after a $preset, taken as the offset"
@@ -167,54 +217,82 @@ foreach preset 0 1
         set high_measured = "$&measured"
         set settled = 1
       else
-        echo "sa_offset: no clean decision at the bound $trial V after a $preset"
+        echo "sa_offset: no clean decision at $trial V, before the offset was bracketed after a $preset"
         set valid = 0
       end
       break
     end
 
-    * bounds that fail to bracket
-    if decision = 0 & $known_high = 0
-      if $high > 0.99
-        echo "sa_offset: the upper bound reads 0 after a $preset, offset out of range"
-        set valid = 0
-        break
-      end
-      let wider = $centre + 4*($high - $centre)
-      if wider > 1
-        let wider = 1
-      end
-      set high = "$&wider"
-    end
-    if decision = 1 & $known_high = 1 & $known_low = 0
-      if $low < -0.99
-        echo "sa_offset: the lower bound reads 1 after a $preset, offset out of range"
-        set valid = 0
-        break
-      end
-      let wider = $centre - 4*($centre - $low)
-      if wider < -1
-        let wider = -1
-      end
-      set low = "$&wider"
-    end
-
     if decision = 1
       set high = $trial
       set high_measured = "$&measured"
+      set high_time = "$&resolved_at"
       set known_high = 1
     else
       set low = $trial
       set low_measured = "$&measured"
+      set low_time = "$&resolved_at"
       set known_low = 1
     end
+
     if $known_low = 1 & $known_high = 1
       let width = abs($high_measured - $low_measured)
-      if width < 100e-6
+      if width < 0.5e-3
         set settled = 1
         break
       end
+      let span = $high - $low
+      if $pending = 1
+        * the other side of the straddle, while it is still inside the bracket
+        let next = straddle_upper
+        set pending = 0
+        if next <= $low + 0.01*span | next >= $high - 0.01*span
+          let next = ($low + $high)/2
+        end
+      else
+        if rounds < 3 & $low_time > 0 & $high_time > 0
+          let rho = exp(($high_time - $low_time)/tau)
+          let estimate = ($low + rho*$high)/(1 + rho)
+          if estimate < $low + 0.05*span
+            let estimate = $low + 0.05*span
+          end
+          if estimate > $high - 0.05*span
+            let estimate = $high - 0.05*span
+          end
+          let next = estimate - straddle
+          let above = estimate + straddle
+          if next <= $low + 0.01*span
+            let next = above
+          else
+            let straddle_upper = above
+            set pending = 1
+          end
+          let rounds = rounds + 1
+        else
+          let next = ($low + $high)/2
+        end
+      end
+    else
+      * one side still unknown: step out from the centre, up to 1 V
+      if abs($trial) > 0.999
+        echo "sa_offset: split $trial V still reads $&decision after a $preset, offset out of range"
+        set valid = 0
+        break
+      end
+      if decision = 1
+        let next = $centre - reach
+      else
+        let next = $centre + reach
+      end
+      if next > 1
+        let next = 1
+      end
+      if next < -1
+        let next = -1
+      end
+      let reach = 4*reach
     end
+    set trial = "$&next"
     let trials = trials + 1
   end
   if $valid = 0
@@ -227,9 +305,9 @@ foreach preset 0 1
   end
   let offset_preset = 1000*($low_measured + $high_measured)/2
   set offset_$preset = "$&offset_preset"
-  let bound = ($low + $high)/2
-  set centre = "$&bound"
-  set reach = 0.004
+  let middle = ($low + $high)/2
+  set centre = "$&middle"
+  set step = 0.0004
 end
 
 * FIGURES
