@@ -1,0 +1,65 @@
+.subckt replica rsel pre_n ck chain_ok sae vdd vss
+
+* The replica line falls k times as fast as a read bitline of the same
+* capacitance, so the detector trips once a real bitline has moved about
+* (vdd - V_M) / k. k = 4 here.
+
+* REPLICA WORD LINE
+xword vdd rsel rwl vdd vss wl_driver
+xgate_load0 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load1 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load2 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load3 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load4 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load5 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load6 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load7 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+
+* CELLS
+* Replica cells at the far end of the line, the others off
+xcell0 rbl rblb rwl vdd vss replica_cell
+xcell1 rbl rblb rwl vdd vss replica_cell
+xcell2 rbl rblb rwl vdd vss replica_cell
+xcell3 rbl rblb rwl vdd vss replica_cell
+xcell4 rbl rblb vss vdd vss bitcell
+xcell5 rbl rblb vss vdd vss bitcell
+xcell6 rbl rblb vss vdd vss bitcell
+xcell7 rbl rblb vss vdd vss bitcell
+xcell8 rbl rblb vss vdd vss bitcell
+xcell9 rbl rblb vss vdd vss bitcell
+xcell10 rbl rblb vss vdd vss bitcell
+xcell11 rbl rblb vss vdd vss bitcell
+xcell12 rbl rblb vss vdd vss bitcell
+xcell13 rbl rblb vss vdd vss bitcell
+xcell14 rbl rblb vss vdd vss bitcell
+xcell15 rbl rblb vss vdd vss bitcell
+
+* PRECHARGE AND DATA LINE LOAD
+* Block 0's mux, always on, and block 1's, always off, put a data line on
+* the replica line as on a read bitline; the amplifier's input gate, the
+* write driver's drain and the wire between the blocks hang on it.
+xprecharge rbl rblb pre_n vdd precharge
+xmux rbl rblb rdl rdlb vdd vss vdd vss colmux
+xmux_far vdd vdd rdl rdlb vss vdd vdd vss colmux
+xinput_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.58 pd=8.29 ps=8.29 $ the amplifier's input gate
+xdriver_load rdl vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29 $ the write driver's enable drain
+xwire_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ about 23 fF, bit 7's data line wire in block 0 and to block 1
+
+* DETECTOR AND KEEPER
+* The keeper holds the line low once the detector has tripped, so a clock
+* stopped high keeps sae up; precharge overpowers it.
+xdetect_p trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby; trips near 0.85 V with the nfet
+xdetect_n trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xkeep rbl trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to the precharge pull-up
+
+* SAE GATE AND DRIVER
+* sae = trip and ck and chain_ok, with trip, the late input, next to the output
+xgate_pa sae_n trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends sae at the clock's fall
+xgate_pb sae_n ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends sae at the clock's fall
+xgate_pc sae_n chain_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in standby
+xgate_na sae_n trip stack_upper vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29 $ three in series
+xgate_nb stack_upper ck stack_lower vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=4.29 ps=4.29 $ three in series
+xgate_nc stack_lower chain_ok vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=4.29 ps=4.58 $ three in series
+xdrive_p sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off in standby; eight amplifiers and block 0's sae wire, about 50 fF
+xdrive_n sae sae_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends sae before pre_n falls
+.ends
