@@ -132,6 +132,7 @@ set valid = 1
 set centre = 0
 set step = 0.016
 let tau = 55e-12
+let resolve_origin = 6.167e-9
 let straddle = 0.2e-3
 * vectors made after a transient belong to its plot and go with destroy, so
 * every one that a later trial reads is made here first
@@ -139,6 +140,9 @@ let reach = 0
 let rounds = 0
 let trials = 0
 let straddle_upper = 0
+let previous_time = 0
+let previous_measured = 0
+let have_previous = 0
 foreach preset 0 1
   if $preset = 0
     alter @vpreset_bl[dc] = 0.5
@@ -157,6 +161,7 @@ foreach preset 0 1
   let reach = $step
   let rounds = 0
   let trials = 0
+  let have_previous = 0
   while trials < 24
     let level_bl = 0
     let level_blb = 0
@@ -246,7 +251,7 @@ foreach preset 0 1
         * the other side of the straddle, while it is still inside the bracket
         let next = straddle_upper
         set pending = 0
-        if next <= $low + 0.01*span | next >= $high - 0.01*span
+        if next <= $low | next >= $high
           let next = ($low + $high)/2
         end
       else
@@ -261,11 +266,16 @@ foreach preset 0 1
           end
           let next = estimate - straddle
           let above = estimate + straddle
-          if next <= $low + 0.01*span
+          if next <= $low
             let next = above
+            if above >= $high
+              let next = ($low + $high)/2
+            end
           else
-            let straddle_upper = above
-            set pending = 1
+            if above < $high
+              let straddle_upper = above
+              set pending = 1
+            end
           end
           let rounds = rounds + 1
         else
@@ -273,24 +283,44 @@ foreach preset 0 1
         end
       end
     else
-      * one side still unknown: step out from the centre, up to 1 V
+      * one side still unknown: step out, up to 1 V
       if abs($trial) > 0.999
         echo "sa_offset: split $trial V still reads $&decision after a $preset, offset out of range"
         set valid = 0
         break
       end
-      if decision = 1
-        let next = $centre - reach
-      else
-        let next = $centre + reach
+      let direction = 1 - 2*decision
+      let guess = 0
+      if $preset = 0 & resolved_at > 0
+        if have_previous = 1 & resolved_at > previous_time + 2e-12
+          * two trials on one side: the offset at which both fit the latch's law
+          let ratio = exp((resolved_at - previous_time)/tau)
+          let guess = (previous_measured - ratio*measured)/(1 - ratio) + ($trial - measured)
+          let guess = guess + direction*(0.25*abs(guess - $trial) + 0.5e-3)
+        end
+        if have_previous = 0
+          * one trial: its distance from the time it took to resolve
+          let guess = $trial + direction*(1.25*exp((resolve_origin - resolved_at)/tau) + 0.5e-3)
+        end
       end
+      let previous_time = resolved_at
+      let previous_measured = measured
+      let have_previous = 1
+      if guess = 0 | (guess - $trial)*direction <= 0 | abs(guess - $trial) > 0.256
+        if decision = 1
+          let guess = $centre - reach
+        else
+          let guess = $centre + reach
+        end
+        let reach = 4*reach
+      end
+      let next = guess
       if next > 1
         let next = 1
       end
       if next < -1
         let next = -1
       end
-      let reach = 4*reach
     end
     set trial = "$&next"
     let trials = trials + 1
