@@ -333,17 +333,19 @@ address before the next rising edge.
 
 ## Mismatch
 
-Both runs are make targets outside CI, on the schematic with fixed seeds, run on 2026-12-25 on
-the circuit of commit 7c72ccd (the bitcell and the amplifier are unchanged since).
+Both runs are make targets outside CI, on the schematic with fixed seeds: the read SNM on the
+dense cell (commit df959c9, 2026-12-25), and the offset on the deck of the sa_offset row, which
+loads the amplifier as in the array (commit fb6daa9, 2026-12-26).
 
 | figure | samples | mean | sigma | worst sample | criterion | run |
 |---|---|---|---|---|---|---|
-| read SNM at nfast_hot | 300 | 275.2 mV | 18.0 mV | 214.2 mV | mean - 4 sigma = 203.2 mV, above 0 | `make snm-mismatch` |
-| sense amplifier offset at tt | 300 | -1.05 mV | 8.75 mV | 33.3 mV | sigma at most 12 mV | `make offset-mismatch` |
+| read SNM at nfast_hot | 300 | 209.7 mV | 23.7 mV | 123.9 mV | mean - 4 sigma = 114.9 mV, above 0 | `make snm-mismatch` |
+| sense amplifier offset at tt | 300 | 6.70 mV | 19.52 mV (95% upper bound 20.94 mV) | 61.96 mV | sigma at most 12 mV, missed | `make offset-mismatch` |
 
-The smallest SNM sample lies 3.4 sigma below the mean, so the 4-sigma point is an extrapolation
-from the fitted sigma. The offset sigma is within the 12 mV limit and above the plan's 8 mV
-budget. Offsets are untrimmed.
+The smallest SNM sample lies 3.6 sigma below the mean, so the 4-sigma point is an extrapolation
+from the fitted sigma. The offset's 300 samples confirm the row's miss. Their mean of 6.7 mV
+has not been traced. One candidate, not yet run, is bit 0's pair of data lines, which the deck
+loads with 13.7 and 15.8 fF as block 0's extraction gives them. Offsets are untrimmed.
 
 ## Stability and start-up
 

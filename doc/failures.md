@@ -330,3 +330,21 @@ one capacitor added or removed, which are not in the tree.
   the run peaked at 3.04 GB resident against about 2.4 GB with block 0 alone. The march's
   45-minute limit stays, since a full corner is about ten times the cut run's transient, and
   CI keeps one signoff job for every 3 GB of memory (seven on this machine).
+- **Offset deck on floating lines.** The deck that loads the amplifier as in the array took
+  about 57 s of CPU a sample (30 samples in the row, and 30 more for the small_pair fault,
+  which signoff runs one after another on one core, about 26 minutes of wall time). Each of
+  its 22 trials re-read the circuit (alterparam and reset, 0.4 s) and started from a failed
+  direct operating point (0.3 s) before 1.9 s of transient, and the bisection from 100 mV
+  either side to 0.1 mV needed 13 trials after a 0 and 9 after a 1. The deck now sets each
+  trial's split by altering the levels of four sources, starts the operating point at gmin
+  stepping (`noopiter`), runs 7.3 ns in place of 9 ns with the same 4.0 ns of sae low before
+  the tested read, and places its trials by the latch's time to resolve, which follows
+  t0 - tau ln(d) with tau near 55 ps from 0.1 to 70 mV either side of the offset. The bracket
+  still closes on the decisions alone, to 0.5 mV of measured split. Six trials a sample
+  remain, about 12 s of CPU, and the figures of four samples moved by at most 0.2 mV. The
+  maximum step stays 20 ps: at 50 ps and 100 ps the same samples moved by up to 1.2 mV and
+  0.6 mV against 10 ps and 5 ps runs, which agreed with 20 ps within 0.1 mV.
+- **Timing bench step.** The timing bench's maximum step is its 20 ps print step, which sets
+  most of its 6,468 time points. With a 50 ps maximum step, access at tt moved from 2.1127 to
+  2.1736 ns, sae to dout by 12 to 15 ps and the split at ss_cold by 13 mV (`signoff sim ... timing --corner tt,ss_cold`,
+  2026-12-26), so the datasheet's bench keeps 20 ps.
