@@ -41,62 +41,6 @@ proc mirror {x} {
     return [expr {$::slice_width - $x}]
 }
 
-# STRIPS
-# A row of devices on one diffusion. Items run from left to right: c is a
-# contacted source or drain, s an uncontacted node between stacked gates, and a
-# number is a gate of that length. A region's width may follow its letter
-# (c0.6). Where two strips of different widths share a contact, the wider one
-# marks it j, leaves the contact to the narrower one and stops short of its
-# gate. Returns the centre of every item.
-proc strip {kind x0 y w items} {
-    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set count [llength $items]
-    set x $x0
-    set centres {}
-    set spans {}
-    for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        if {[string index $item 0] eq "c"} {
-            set span [expr {[string length $item] > 1 ? [string range $item 1 end] : ($i == 0 || $i == $count-1 ? 0.30 : 0.31)}]
-        } elseif {[string index $item 0] in {s j}} {
-            set span [expr {[string length $item] > 1 ? [string range $item 1 end] : 0.25}]
-        } else {
-            set span $item
-        }
-        lappend spans $span
-        lappend centres [expr {$x + $span/2.0}]
-        set x [expr {$x + $span}]
-    }
-    set ::strip_end $x
-    set start [expr {[string index [lindex $items 0] 0] eq "j" ? $x0 + 0.075 : $x0}]
-    set stop [expr {[string index [lindex $items end] 0] eq "j" ? $x - 0.075 : $x}]
-    rect $diffusion $start [expr {$y-$w/2.0}] $stop [expr {$y+$w/2.0}]
-    foreach item $items centre $centres span $spans {
-        if {[string index $item 0] eq "c"} {
-            contact_column $kind $centre $y $w
-        } elseif {[string index $item 0] ni {s j}} {
-            rect poly [expr {$centre-$span/2.0}] [expr {$y-$w/2.0-0.13}] [expr {$centre+$span/2.0}] [expr {$y+$w/2.0+0.13}]
-        }
-    }
-    return $centres
-}
-
-proc contact_column {kind x y w} {
-    set cut [expr {$kind eq "n" ? "ndc" : "pdc"}]
-    set count [expr {int(($w - 0.12 - 0.17)/0.34 + 1e-6) + 1}]
-    set span [expr {($count-1)*0.34}]
-    for {set k 0} {$k < $count} {incr k} {
-        square $cut $x [expr {$y - $span/2.0 + $k*0.34}] 0.085
-    }
-    rect locali [expr {$x-0.085}] [expr {$y-$span/2.0-0.165}] [expr {$x+0.085}] [expr {$y+$span/2.0+0.165}]
-}
-
-# Gate of length l at x, carried from y1 to a poly contact at y2
-proc gate_to {x l y1 y2 {along v}} {
-    vwire poly $x $y1 $y2 [expr {$l/2.0}]
-    poly_contact $x $y2 $along
-}
-
 # Rails
 proc rail {y} {
     rect metal1 0 [expr {$y-0.15}] $::slice_width [expr {$y+0.15}]

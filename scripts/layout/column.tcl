@@ -82,15 +82,15 @@ proc draw_end_taps {} {
     rect nwell 1.34 [expr {$array_top + 0.2}] 2.81 $column_height
 }
 
-proc draw_mux {} {
+proc draw_mux {{cell column}} {
     global bit_width column_centre bl_x sel_y mux_n_y vss_rail_y dl_strap_y bl_strap_y mux_p_y vdd_rail_y sel_n_y
     set gate_x [expr {$bl_x + 0.22}]
     foreach side {left right} {
         set gate [expr {$side eq "left" ? $gate_x : [mirror_x $gate_x]}]
         set bit [expr {$side eq "left" ? $bl_x : [mirror_x $bl_x]}]
         set data [expr {$side eq "left" ? $gate_x + 0.22 : [mirror_x [expr {$gate_x + 0.22}]]}]
-        fet column nfet $gate $mux_n_y 1.0 0.15 1 0 1
-        fet column pfet $gate $mux_p_y 1.0 0.15 1 1 0
+        fet $cell nfet $gate $mux_n_y 1.0 0.15 1 0 1
+        fet $cell pfet $gate $mux_p_y 1.0 0.15 1 1 0
         mcon $gate $sel_y
         mcon $gate $sel_n_y
 
@@ -116,14 +116,14 @@ proc draw_mux {} {
     via1 $column_centre $vdd_rail_y
 }
 
-proc draw_precharge {} {
+proc draw_precharge {{cell column}} {
     global bit_width column_centre bl_x pre_n_y equal_strap_y pull_vdd_y
     set pull_y [expr {$pre_n_y + 0.32 + 0.75}]
     set equal_y [expr {$pre_n_y + 0.32 + 0.5}]
     set gate_x [expr {$bl_x + 0.22}]
-    fet column pfet $gate_x $pull_y 1.5 0.15 1 0 1
-    fet column pfet [mirror_x $gate_x] $pull_y 1.5 0.15 1 0 1
-    fet column pfet $column_centre $equal_y 1.0 0.15 1 0 1
+    fet $cell pfet $gate_x $pull_y 1.5 0.15 1 0 1
+    fet $cell pfet [mirror_x $gate_x] $pull_y 1.5 0.15 1 0 1
+    fet $cell pfet $column_centre $equal_y 1.0 0.15 1 0 1
     foreach x [list $gate_x [mirror_x $gate_x] $column_centre] {
         mcon $x $pre_n_y
     }
