@@ -85,7 +85,16 @@ build/gds/column.gds build/gds/block1.gds &: scripts/layout/block1.tcl scripts/l
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/block1.log 2>&1 || { tail -20 build/gds/block1.log; exit 1; }
 	@test -s build/gds/column.gds && test -s build/gds/block1.gds
 
-layout: build/gds/colslice.gds build/gds/block0.gds build/gds/column.gds build/gds/block1.gds
+# the replica column, drawn at the same pitch
+build/gds/replica.gds: scripts/layout/replica.tcl scripts/layout/column.tcl \
+		scripts/layout/bitcell.tcl scripts/layout/common.tcl
+	@mkdir -p build/gds
+	@rm -f build/gds/replica.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/replica.log 2>&1 || { tail -20 build/gds/replica.log; exit 1; }
+	@test -s build/gds/replica.gds
+
+layout: build/gds/colslice.gds build/gds/block0.gds build/gds/column.gds build/gds/block1.gds \
+	build/gds/replica.gds
 
 # The slice's picture for the datasheet, committed
 doc/colslice.png: build/gds/colslice.gds scripts/plot_layout.py

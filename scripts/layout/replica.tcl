@@ -1,0 +1,527 @@
+set layout_dir [file dirname [file normalize [info script]]]
+source $layout_dir/common.tcl
+source $layout_dir/bitcell.tcl
+source $layout_dir/column.tcl
+
+# SIZES
+# Widths and lengths of spice/replica.spice; a device in fingers is split evenly.
+set replica_cells 4
+set gate_loads [expr {16 - 2*$replica_cells}];  # 16 access gates on the word line in all
+set detect_p {1.0 0.2}
+set detect_n {0.42 0.15}
+set keeper {0.42 1.0}
+set gate_p {1.0 0.2};  # each of three in parallel
+set gate_n {2.0 0.15};  # each of three in series
+set drive_p {6.0 0.2}
+set drive_p_fingers 2
+set drive_n {2.0 0.15}
+set input_load {4.0 0.3}
+set input_fingers 2
+set driver_load {2.0 0.15};  # in fingers as wide as the mux devices
+set wire_load {2.8 1.0}
+
+# spice/wl_driver.spice, spice/colmux.spice and the access device
+set nand_pa {1.0 0.2}
+set nand_pb {0.42 0.2}
+set nand_n {1.0 0.15}
+set invert_p {2.0 0.2}
+set invert_n {1.0 0.15}
+set mux_w 1.0
+set access {0.42 0.15}
+
+# TRACKS
+# Metal 2 down the column: vss on both edges, vdd in the middle, the data
+# lines on the bitline tracks, and the replica bitline and word line in the
+# two gaps that the cells leave free.
+set width $bit_width
+set centre $column_centre
+set rdl_x $bl_x
+set rdlb_x $blb_x
+set rbl_x 1.28
+set rwl_x [expr {$bit_width - $rbl_x}]
+set trip_x 0.75
+
+# Rails in metal 1 over a bar of local interconnect, which the contact stubs reach
+proc across_rail {y taps kind} {
+    rect metal1 0 [expr {$y-0.15}] $::width [expr {$y+0.15}]
+    hwire locali $y 0.15 [expr {$::width - 0.15}]
+    foreach x $taps { rail_tap $kind $x $y }
+    foreach x {1.0 2.6} { mcon $x $y }
+}
+proc vss_rail {y {taps {}}} {
+    across_rail $y $taps p
+    via1 0 $y
+    via1 $::width $y
+}
+proc vdd_rail {y {taps {}}} {
+    across_rail $y $taps n
+    via1 $::centre $y
+}
+
+proc stub {x y1 y2} {
+    vwire locali $x $y1 $y2
+}
+
+# Contact to a metal 2 track by a metal 1 jog
+proc to_track {x y track} {
+    mcon $x $y
+    hwire metal1 $y $x $track 0.07
+    via1 $track $y
+}
+
+proc half {size} { return [expr {[lindex $size 0]/2.0}] }
+
+# REPLICA CELL
+# The bitcell with qb strapped to the supply contact of its own pull-up, so
+# that q holds 0. Devices, junctions and orientation stay those of the array.
+proc draw_replica_cell {} {
+    global bit_width bit_height
+    fresh replica_cell
+    getcell bitcell child 0 0 parent 0 0
+    identify original
+    flatten -doinplace original
+    box values [um [expr {$bit_width-1.2}]] [um [expr {$bit_height-0.52}]] \
+        [um [expr {$bit_width-1.2}]] [um [expr {$bit_height-0.52}]]
+    erase labels
+    rect locali 2.365 0.165 2.535 0.495
+}
+
+# COLUMN
+# The column of column.tcl with its mux held on, k replica cells at the far
+# end on the replica word line and the other word lines on vss.
+proc draw_replica_column {} {
+    global bit_width bit_height array_bottom array_top column_centre bl_x blb_x \
+        bl_strap_y dl_strap_y top_tap_y well_bottom well_top sel_y sel_n_y \
+        equal_strap_y replica_cells rbl_x rwl_x
+    for {set row 0} {$row < 16} {incr row} {
+        set cell [expr {$row >= 16 - $replica_cells ? "replica_cell" : "bitcell"}]
+        if {$row % 2 == 0} {
+            getcell $cell child 0 0 parent 0 [um [expr {$array_bottom + $row*$bit_height}]]
+        } else {
+            getcell $cell v child 0 0 parent 0 [um [expr {$array_bottom + ($row+1)*$bit_height}]]
+        }
+        identify xcell$row
+        set y [word_line_y $row]
+        if {$cell eq "replica_cell"} {
+            via1 $rwl_x $y
+        } else {
+            via1 0 $y
+            via1 $bit_width $y
+        }
+    }
+    draw_mux replica
+    draw_precharge replica
+    box values [um -1] [um -1] [um [expr {$bit_width+1}]] [um [expr {$array_bottom-0.4}]]
+    erase nwell
+    rect nwell 0 $well_bottom $bit_width $well_top
+    draw_end_taps
+
+    foreach x [list $bl_x $blb_x] {
+        vwire metal2 $x $bl_strap_y $array_bottom 0.13
+        rect metal2 [expr {$x-0.13}] 0 [expr {$x+0.13}] $dl_strap_y
+    }
+
+    # sel on vdd, sel_n on vss
+    via1 $column_centre $sel_y
+    via1 0 $sel_n_y
+    via1 $bit_width $sel_n_y
+
+    # replica bitline off the precharge strap, replica word line up to its rows
+    via1 $rbl_x $equal_strap_y
+    vwire metal2 $rwl_x 0 [word_line_y 15] 0.07
+}
+
+# DATA LINE LOADS
+# The other block's mux, held off, in an n-well under the column, then the
+# pull-downs of this mux beside the write driver's drain, then the
+# amplifier's gate and the wire.
+proc draw_far_mux {} {
+    global centre rdl_x rdlb_x mux_w width
+    set y -0.55
+    set half_w [expr {$mux_w/2.0}]
+    set x0 [expr {$centre - 0.605}]
+    lassign [strip p $x0 $y $mux_w {c 0.15 c 0.15 c}] data gate_1 supply gate_2 complement
+    set y_bar [expr {$y - $half_w - 0.13}]
+    rect poly [expr {$gate_1-0.075}] [expr {$y_bar-0.15}] [expr {$gate_2+0.075}] $y_bar
+    set y_tie [expr {$y_bar - 0.2}]
+    poly_contact $supply $y_tie v
+    vwire locali $supply $y $y_tie
+    mcon $supply $y
+    via1 $supply $y
+    to_track $data $y $rdl_x
+    to_track $complement $y $rdlb_x
+
+    # well tap
+    set y_tap [expr {$y_tie + 0.15}]
+    tap n 3.3 $y_tap
+    mcon 3.3 $y_tap
+    mcon $supply $y_tap
+    hwire metal1 $y_tap $supply 3.3 0.07
+    rect nwell 0 [expr {$y_tap - 0.45}] $width 0.3
+    return [expr {$y_tap - 0.45}]
+}
+
+proc draw_near_mux {top} {
+    global centre rdl_x rdlb_x mux_w driver_load width
+    set fingers [expr {int([lindex $driver_load 0]/$mux_w + 0.5)}]
+    set l [lindex $driver_load 1]
+    set items {}
+    for {set k 0} {$k < $fingers} {incr k} { lappend items c $l }
+    lappend items c 0.15 c 0.15 c
+    set half_w [expr {$mux_w/2.0}]
+    set y [expr {$top - $half_w}]
+    set length [expr {0.3 + $fingers*($l + 0.31) + 2*0.15 + 0.31 + 0.3}]
+    set x0 [expr {$centre + 0.605 - $length}]
+    set centres [strip n $x0 $y $mux_w $items]
+    set contacts {}
+    set gates {}
+    foreach {c g} $centres { lappend contacts $c; if {$g ne ""} { lappend gates $g } }
+
+    # contacts from the left: data, ground, data, ... then supply and complement
+    set grounds {}
+    set datas {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [lindex $contacts end-[expr {2 + $k}]]
+        if {$k % 2 == 0} { lappend datas $x } else { lappend grounds $x }
+    }
+    set supply [lindex $contacts end-1]
+    set complement [lindex $contacts end]
+
+    # every gate on vss through the first ground contact
+    set y_bar [expr {$y + $half_w + 0.13}]
+    rect poly [expr {[lindex $gates 0]-$l/2}] $y_bar [expr {[lindex $gates end]+0.075}] [expr {$y_bar+0.15}]
+    set ground [lindex $grounds 0]
+    set y_tie [expr {$y_bar + 0.22}]
+    poly_contact $ground $y_tie v
+    vwire locali $ground $y $y_tie
+
+    set left [lindex $datas end]
+    set right [lindex $datas 0]
+    mcon $left $y
+    mcon $right $y
+    hwire metal1 $y $rdl_x $right 0.07
+    via1 $rdl_x $y
+    mcon $supply $y
+    via1 $supply $y
+    to_track $complement $y $rdlb_x
+    return [list $y $grounds]
+}
+
+# Both loads have every contact on vss and their gates on rdl.
+proc draw_loads {rail} {
+    global input_load input_fingers wire_load rdl_x
+    lassign $input_load wi li
+    lassign $wire_load ww lw
+    set finger_w [expr {$wi/$input_fingers}]
+    set top [expr {$rail - 0.5}]
+    set items {c}
+    for {set k 0} {$k < $input_fingers} {incr k} { lappend items $li c }
+    set y_input [expr {$top - $finger_w/2.0}]
+    set input [strip n 0.2 $y_input $finger_w $items]
+    set y_wire [expr {$top - $ww/2.0}]
+    set wire [strip n [expr {$::strip_end + 0.27}] $y_wire $ww [list c $lw c]]
+    set bottom [expr {min($y_input - $finger_w/2.0, $y_wire - $ww/2.0) - 0.13}]
+    set y_bar [expr {$bottom - 0.15}]
+    foreach {c g} $input { stub $c $y_input $rail }
+    foreach {c g} $input {
+        if {$g ne ""} {
+            rect poly [expr {$g-$li/2.0}] $bottom [expr {$g+$li/2.0}] [expr {$y_input - $finger_w/2.0}]
+        }
+    }
+    foreach {c g} $wire { stub $c $y_wire $rail }
+    set first [lindex $input 1]
+    rect poly [expr {$first-$li/2.0}] $y_bar [expr {[lindex $wire 1]+$lw/2.0}] $bottom
+    set y_pc [expr {$y_bar - 0.16}]
+    poly_contact $first $y_pc v
+    to_track $first $y_pc $rdl_x
+    vwire metal2 $rdl_x 0 $y_pc 0.13
+    return $y_pc
+}
+
+# WORD LINE LOAD
+# Dummy access gates with every contact on vss, strapped below to the word line
+proc draw_gate_loads {rail} {
+    global gate_loads access width rwl_x
+    lassign $access w l
+    set items {c}
+    for {set k 0} {$k < $gate_loads} {incr k} { lappend items $l c }
+    set length [expr {0.6 + $gate_loads*$l + ($gate_loads-1)*0.31}]
+    set x0 [expr {floor(($width - $length)/2.0/0.005)*0.005}]
+    set y [expr {$rail - 0.36 - $w/2.0}]
+    set centres [strip n $x0 $y $w $items]
+    foreach {c g} $centres { stub $c $y $rail }
+    set bottom [expr {$y - $w/2.0 - 0.13}]
+    rect poly [expr {[lindex $centres 1]-$l/2.0}] [expr {$bottom-0.15}] [expr {[lindex $centres end-1]+$l/2.0}] $bottom
+    set y_pc [expr {$bottom - 0.31}]
+    poly_contact $rwl_x $y_pc v
+    mcon $rwl_x $y_pc
+    via1 $rwl_x $y_pc
+    return $y_pc
+}
+
+# DETECTOR AND KEEPER
+# rbl, keeper, ground, detector, trip on one strip
+proc draw_detector_n {top} {
+    global detect_n keeper rbl_x trip_x
+    lassign $detect_n wd ld
+    lassign $keeper wk lk
+    if {abs($wd - $wk) > 1e-6} { error "detector and keeper must share their width in this layout" }
+    set y [expr {$top - $wd/2.0}]
+    lassign [strip n 0.3 $y $wd [list c $ld c $lk c]] trip detect ground keep rbl
+    to_track $ground $y 0
+    mcon $rbl $y
+    hwire metal1 $y $rbl 1.6 0.07
+    via1 1.6 $y
+    hwire metal2 $y $rbl_x 1.6 0.16
+
+    # keeper gate below, tied to trip
+    set bottom [expr {$y - $wd/2.0}]
+    set y_keep [expr {$bottom - 0.38}]
+    rect poly [expr {$keep-0.165}] $y_keep [expr {$keep+0.165}] [expr {$bottom-0.13}]
+    poly_contact $keep $y_keep h
+    vwire locali $trip $y $y_keep
+    hwire locali $y_keep $trip $keep
+    mcon $trip_x $y_keep
+    via1 $trip_x $y_keep
+
+    # detector gate to rbl
+    set y_detect [expr {$y_keep - 0.55}]
+    vwire poly $detect [expr {$bottom-0.13}] $y_detect [expr {$ld/2.0}]
+    poly_contact $detect $y_detect v
+    to_track $detect $y_detect $rbl_x
+    return [list $y $y_keep $y_detect]
+}
+
+# WORD LINE DRIVER
+# rwl, nor's inverter, ground, gwl's pull-down on vdd, rsel's pull-down,
+# sel_n over the n-channel side; the p-channel side under it has the
+# inverter, the pull-up on vdd and the pull-up on rsel, their gates in line.
+proc draw_word_driver {top} {
+    global nand_pa nand_pb nand_n invert_p invert_n rwl_x width
+    lassign $nand_n wn ln
+    lassign $invert_n wi li
+    if {abs($wn - $wi) > 1e-6} { error "the word line driver's n-channel devices must share their width" }
+    set x0 1.9
+    set yn [expr {$top - $wn/2.0}]
+    lassign [strip n $x0 $yn $wn [list c $li c0.55 $ln s0.6 $ln c]] rwl_n invert_gate ground vdd_gate - rsel_gate sel_n
+    set n_bottom [expr {$yn - $wn/2.0}]
+
+    # ground to the edge, rwl to its track
+    mcon $ground [expr {$yn + 0.3}]
+    hwire metal1 [expr {$yn + 0.3}] $ground $width 0.07
+    via1 $width [expr {$yn + 0.3}]
+    to_track $rwl_n [expr {$yn - 0.3}] $rwl_x
+
+    # p-channel side
+    lassign $invert_p wip lip
+    lassign $nand_pb wpb lpb
+    lassign $nand_pa wpa lpa
+    set y_sel [expr {$n_bottom - 0.35}]
+    set y_tie [expr {$y_sel - 0.45}]
+    set p_top [expr {$y_tie - 0.4}]
+    set yp [expr {$p_top - max($wip, $wpa)/2.0}]
+    set xp [expr {$x0 - 0.025}]
+    lassign [strip p $xp $yp $wip [list c $lip j0.5]] rwl_p invert_p_gate -
+    lassign [strip p [expr {$::strip_end - 0.5}] $yp $wpb [list c0.5 $lpb c0.5]] supply_1 pb_gate sel_p
+    lassign [strip p [expr {$::strip_end - 0.5}] $yp $wpa [list j0.5 $lpa c]] - pa_gate supply_2
+
+    # gates straight through, widened only outside the diffusions
+    foreach gn [list $invert_gate $vdd_gate $rsel_gate] gp [list $invert_p_gate $pb_gate $pa_gate] \
+            w [list $wip $wpb $wpa] {
+        set left [expr {min($gn, $gp) - 0.075}]
+        set right [expr {max($gn, $gp) + 0.075}]
+        rect poly $left [expr {$yp + $w/2.0 + 0.08}] $right [expr {$n_bottom - 0.08}]
+        vwire poly $gp [expr {$yp + $w/2.0}] [expr {$yp + $w/2.0 + 0.1}] 0.075
+        vwire poly $gn [expr {$n_bottom - 0.1}] $n_bottom 0.075
+    }
+
+    # sel_n: both drains and the inverter's gate
+    poly_contact $invert_gate $y_sel v
+    mcon $invert_gate $y_sel
+    vwire locali $sel_n $yn $y_sel
+    mcon $sel_n $y_sel
+    vwire locali $sel_p $yp $y_sel
+    mcon $sel_p $y_sel
+    hwire metal1 $y_sel $invert_gate $sel_n 0.07
+
+    # gwl's gate on vdd, rsel's gate to its pin
+    poly_contact $vdd_gate $y_tie v
+    vwire locali $supply_1 $yp $y_tie
+    hwire locali $y_tie $supply_1 $vdd_gate
+    poly_contact $rsel_gate $y_tie v
+    mcon $rsel_gate $y_tie
+    label_at rsel metal1 $rsel_gate $y_tie
+
+    # inverter drain to rwl, supplies to the rail below
+    mcon $rwl_p [expr {$yp - 0.5}]
+    hwire metal1 [expr {$yp - 0.5}] $rwl_p $rwl_x 0.07
+    via1 $rwl_x [expr {$yp - 0.5}]
+    foreach x [list $supply_1 $supply_2] { lappend ::supply_stubs $x $yp }
+    set ::word_rwl_y [expr {$yp - 0.5}]
+    return [list $p_top [expr {$yp - max($wip, $wpa)/2.0}]]
+}
+
+proc draw_detector_p {top} {
+    global detect_p rbl_x trip_x
+    lassign $detect_p w l
+    set y [expr {$top - $w/2.0}]
+    lassign [strip p 0.3 $y $w [list c $l c]] trip gate supply
+    set y_pc [expr {$top + 0.4}]
+    vwire poly $gate [expr {$top + 0.13}] $y_pc [expr {$l/2.0}]
+    poly_contact $gate $y_pc v
+    to_track $gate $y_pc $rbl_x
+    to_track $trip $y $trip_x
+    lappend ::supply_stubs $supply $y
+    return [expr {$y - $w/2.0}]
+}
+
+# SAE GATE AND DRIVER
+# The p-channel side lies on top: the driver's pull-ups, then the three
+# pull-ups on chain_ok, ck and trip, gates in line with the n-channel stack
+# below them, whose ground the driver's pull-down shares. The inputs are
+# contacted under the stack, trip nearest, because trip comes last.
+proc draw_sae {top rail_y} {
+    global gate_p gate_n drive_p drive_p_fingers drive_n trip_x
+    lassign $drive_p wdp ldp
+    lassign $drive_n wdn ldn
+    lassign $gate_p wgp lgp
+    lassign $gate_n wgn lgn
+    if {abs($wdn - $wgn) > 1e-6} { error "the driver's pull-down and the stack must share their width" }
+    set finger_w [expr {$wdp/$drive_p_fingers}]
+    set p_bottom [expr {$top - max($finger_w, $wgp)}]
+
+    # driver pull-ups, sae at both ends
+    set items {c}
+    for {set k 0} {$k < $drive_p_fingers} {incr k} { lappend items $ldp c }
+    set yd [expr {$p_bottom + $finger_w/2.0}]
+    set driver [strip p 0.2 $yd $finger_w $items]
+    set x_nand [expr {$::strip_end + 0.27}]
+
+    # gate pull-ups and the stack, the spacers setting the stack's pitch to theirs
+    set yg [expr {$p_bottom + $wgp/2.0}]
+    lassign [strip p $x_nand $yg $wgp [list c $lgp c $lgp c $lgp c]] \
+        supply_1 chain_p sae_n_1 ck_p supply_2 trip_p sae_n_2
+    set spacer [expr {$lgp + 0.31 - $lgn}]
+    set x_stack [expr {$chain_p - $lgn/2.0 - 0.31 - $ldn - 0.3}]
+    set n_top [expr {$p_bottom - 0.95}]
+    set yn [expr {$n_top - $wgn/2.0}]
+    set n_bottom [expr {$yn - $wgn/2.0}]
+    lassign [strip n $x_stack $yn $wgn [list c $ldn c $lgn s$spacer $lgn s$spacer $lgn c]] \
+        sae_n_drive drive_gate ground chain - ck - trip sae_n
+
+    # pull-up supplies to the rail above
+    for {set k 2} {$k < [llength $driver]} {incr k 4} { stub [lindex $driver $k] $yd $rail_y }
+    foreach x [list $supply_1 $supply_2] { stub $x $yg $rail_y }
+
+    # the driver's gates joined under the pull-ups, sae_n on the pull-down's gate
+    set y_bar [expr {$p_bottom - 0.13}]
+    rect poly [expr {[lindex $driver 1] - $ldp/2.0}] [expr {$y_bar - 0.15}] [expr {$drive_gate + $ldn/2.0}] $y_bar
+    vwire poly $drive_gate [expr {$y_bar - 0.075}] $n_top [expr {$ldn/2.0}]
+    set y_sae_n [expr {$y_bar - 0.31}]
+    poly_contact $drive_gate $y_sae_n v
+    mcon $drive_gate $y_sae_n
+    foreach {gp gn} [list $chain_p $chain $ck_p $ck $trip_p $trip] {
+        rect poly [expr {min($gp, $gn) - 0.075}] [expr {$n_top + 0.08}] [expr {max($gp, $gn) + 0.075}] [expr {$p_bottom - 0.08}]
+        vwire poly $gp [expr {$p_bottom - 0.1}] $p_bottom 0.075
+        vwire poly $gn $n_top [expr {$n_top + 0.1}] 0.075
+    }
+
+    # sae_n: both pull-up drains, the stack's drain and the driver's gates
+    vwire locali $sae_n_1 $yg $y_sae_n
+    mcon $sae_n_1 $y_sae_n
+    vwire locali $sae_n_2 $yg $y_sae_n
+    vwire locali $sae_n $y_sae_n $yn
+    hwire locali $y_sae_n $sae_n_2 $sae_n
+    mcon $sae_n_2 $y_sae_n
+    hwire metal1 $y_sae_n $drive_gate $sae_n_2 0.07
+
+    # sae: the pull-ups' drains down the side to the pull-down's
+    set first [lindex $driver 0]
+    set last [lindex $driver end]
+    mcon $first $yd
+    mcon $last $yd
+    hwire metal1 $yd $first $last 0.07
+    set x_sae [expr {$last}]
+    vwire metal1 $x_sae $yd $yn 0.07
+    hwire metal1 $yn $x_sae $sae_n_drive 0.07
+    mcon $sae_n_drive $yn
+    label_at sae metal1 $x_sae [expr {$y_bar - 0.4}]
+
+    # ground to the edge
+    set y_ground [expr {$yn - 0.4}]
+    mcon $ground $y_ground
+    hwire metal1 $y_ground 0 $ground 0.07
+    via1 0 $y_ground
+    rail_tap p 0.45 $y_ground
+
+    # inputs under the stack, one level each
+    set y_input [expr {$n_bottom - 0.35}]
+    foreach gate [list $trip $ck $chain] name {trip ck chain_ok} {
+        vwire poly $gate [expr {$n_bottom - 0.13}] $y_input [expr {$lgn/2.0}]
+        poly_contact $gate $y_input v
+        mcon $gate $y_input
+        if {$name eq "trip"} {
+            hwire metal1 $y_input $trip_x $gate 0.07
+            via1 $trip_x $y_input
+            set ::trip_bottom $y_input
+        } else {
+            label_at $name metal1 $gate $y_input
+        }
+        set y_input [expr {$y_input - 0.55}]
+    }
+    set ::sae_p_bottom $p_bottom
+    return [expr {$y_input + 0.55 - 0.165}]
+}
+
+# REPLICA
+proc draw_replica {} {
+    global width centre rdl_x rdlb_x rbl_x rwl_x trip_x pre_n_y top_tap_y equal_strap_y
+    fresh replica
+    draw_replica_column
+
+    # periphery, from the column's bottom edge down
+    set well_bottom [draw_far_mux]
+    lassign [draw_near_mux [expr {$well_bottom - 0.44}]] y_near grounds
+    set vss_1 [expr {$y_near - 1.1}]
+    vss_rail $vss_1 {3.3}
+    foreach x $grounds { stub $x $y_near $vss_1 }
+    set y_rdl [draw_loads $vss_1]
+    set vss_2 [expr {$y_rdl - 0.6}]
+    vss_rail $vss_2
+    set y_rwl [draw_gate_loads $vss_2]
+    lassign [draw_detector_n [expr {$y_rwl - 0.38}]] y_detect y_trip y_rbl
+    set n_top [expr {$y_detect - [half $::detect_n] - 0.45}]
+    set ::supply_stubs {}
+    lassign [draw_word_driver $n_top] p_top p_bottom
+    set detect_bottom [draw_detector_p $p_top]
+    set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.6}]
+    foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
+    set y_rbl_p [expr {$p_top + 0.4}]
+    set bottom [draw_sae [expr {$vdd_y - 0.5}] $vdd_y]
+    vdd_rail $vdd_y {1.5}
+    rect nwell 0 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
+
+    set bottom [expr {$bottom - 0.1}]
+    foreach x [list 0 $width] {
+        rect metal2 [expr {$x-0.13}] $bottom [expr {$x+0.13}] $top_tap_y
+    }
+    rect metal2 [expr {$centre-0.13}] $vdd_y [expr {$centre+0.13}] $top_tap_y
+    vwire metal2 $rdlb_x 0 $y_near 0.13
+    vwire metal2 $rbl_x $equal_strap_y $y_rbl_p 0.07
+    vwire metal2 $rwl_x $::word_rwl_y 0 0.07
+    vwire metal2 $trip_x $y_trip $::trip_bottom 0.07
+
+    # PORTS
+    label_at pre_n metal1 1.5 $pre_n_y
+    label_at vdd metal2 $centre 0.2
+    label_at vss metal2 0 0.2
+}
+
+# OUTPUT
+draw_bitcell
+draw_replica_cell
+draw_replica
+file mkdir build/gds
+load replica
+gds write build/gds/replica.gds
+quit -noprompt
