@@ -13,7 +13,7 @@ set keeper {0.42 1.0}
 set gate_p {1.0 0.2};  # each of three in parallel
 set gate_n {2.0 0.15};  # each of three in series
 set drive_p {6.0 0.2}
-set drive_p_fingers 2
+set drive_p_fingers 3
 set drive_n {2.0 0.15}
 set input_load {4.0 0.3}
 set input_fingers 2
@@ -437,7 +437,7 @@ proc draw_sae {top rail_y} {
 
     # sae: the pull-ups' drains down the side to the pull-down's
     set first [lindex $driver 0]
-    set last [lindex $driver end]
+    set last [lindex $driver [expr {4*($drive_p_fingers/2)}]]
     mcon $first $yd
     mcon $last $yd
     hwire metal1 $yd $first $last 0.07
