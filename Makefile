@@ -100,6 +100,9 @@ layout: build/gds/colslice.gds build/gds/block0.gds build/gds/column.gds build/g
 doc/colslice.png: build/gds/colslice.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
 
+doc/replica.png: build/gds/replica.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
+
 # The datasheet's plots, each from its own run. gnuplot is installed here if missing.
 PLOTS_OUT ?= build/plots
 
@@ -126,7 +129,7 @@ doc/access_corners.png: scripts/plot_access.tcl | gnuplot
 	tclsh scripts/plot_access.tcl build/signoff/drusram $@ \
 	    "read access at each corner, both blocks extracted"
 
-plot: doc/colslice.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png \
+plot: doc/colslice.png doc/replica.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png \
 	doc/access_corners.png
 
 # GENERATED NETLISTS

@@ -80,8 +80,7 @@ proc draw_replica_cell {} {
     getcell bitcell child 0 0 parent 0 0
     identify original
     flatten -doinplace original
-    box values [um [expr {$bit_width-1.2}]] [um [expr {$bit_height-0.52}]] \
-        [um [expr {$bit_width-1.2}]] [um [expr {$bit_height-0.52}]]
+    box values -1um -1um 5um 2um
     erase labels
     rect locali 2.365 0.165 2.535 0.495
 }
