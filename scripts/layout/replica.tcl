@@ -71,6 +71,20 @@ proc to_track {x y track} {
 
 proc half {size} { return [expr {[lindex $size 0]/2.0}] }
 
+# Two strips that share the first one's last contact, one strip if their
+# widths agree; returns the centres with the shared contact once
+proc joined {kind x0 y w1 items1 w2 items2} {
+    set span 0.34
+    if {abs($w1 - $w2) < 1e-6} {
+        return [strip $kind $x0 $y $w1 [concat [lrange $items1 0 end-1] c$span [lrange $items2 1 end]]]
+    }
+    set wide [expr {$w1 > $w2}]
+    set first [strip $kind $x0 $y $w1 [concat [lrange $items1 0 end-1] [expr {$wide ? "j" : "c"}]$span]]
+    set second [strip $kind [expr {$::strip_end - $span}] $y $w2 \
+        [concat [expr {$wide ? "c" : "j"}]$span [lrange $items2 1 end]]]
+    return [concat $first [lrange $second 1 end]]
+}
+
 # REPLICA CELL
 # The bitcell with qb strapped to the supply contact of its own pull-up, so
 # that q holds 0. Devices, junctions and orientation stay those of the array.
@@ -163,6 +177,9 @@ proc draw_far_mux {} {
 proc draw_near_mux {top} {
     global centre rdl_x rdlb_x mux_w driver_load width
     set fingers [expr {int([lindex $driver_load 0]/$mux_w + 0.5)}]
+    if {abs($fingers*$mux_w - [lindex $driver_load 0]) > 1e-6} {
+        error "the driver load is drawn in fingers as wide as the mux devices"
+    }
     set l [lindex $driver_load 1]
     set items {}
     for {set k 0} {$k < $fingers} {incr k} { lappend items c $l }
@@ -250,7 +267,9 @@ proc draw_gate_loads {rail} {
     set centres [strip n $x0 $y $w $items]
     foreach {c g} $centres { stub $c $y $rail }
     set bottom [expr {$y - $w/2.0 - 0.13}]
-    rect poly [expr {[lindex $centres 1]-$l/2.0}] [expr {$bottom-0.15}] [expr {[lindex $centres end-1]+$l/2.0}] $bottom
+    set left [expr {min([lindex $centres 1] - $l/2.0, $rwl_x - 0.165)}]
+    set right [expr {max([lindex $centres end-1] + $l/2.0, $rwl_x + 0.165)}]
+    rect poly $left [expr {$bottom-0.15}] $right $bottom
     set y_pc [expr {$bottom - 0.31}]
     poly_contact $rwl_x $y_pc v
     mcon $rwl_x $y_pc
@@ -264,28 +283,28 @@ proc draw_detector_n {top} {
     global detect_n keeper rbl_x trip_x
     lassign $detect_n wd ld
     lassign $keeper wk lk
-    if {abs($wd - $wk) > 1e-6} { error "detector and keeper must share their width in this layout" }
-    set y [expr {$top - $wd/2.0}]
-    lassign [strip n 0.3 $y $wd [list c $ld c $lk c]] trip detect ground keep rbl
+    set y [expr {$top - max($wd, $wk)/2.0}]
+    lassign [joined n 0.3 $y $wd [list c $ld c] $wk [list c $lk c]] trip detect ground keep rbl
     to_track $ground $y 0
     mcon $rbl $y
     hwire metal1 $y $rbl 1.6 0.07
     via1 1.6 $y
     hwire metal2 $y $rbl_x 1.6 0.16
 
-    # keeper gate below, tied to trip
-    set bottom [expr {$y - $wd/2.0}]
+    # keeper gate below, tied to trip near its left end whatever its length
+    set bottom [expr {$y - max($wd, $wk)/2.0}]
     set y_keep [expr {$bottom - 0.38}]
-    rect poly [expr {$keep-0.165}] $y_keep [expr {$keep+0.165}] [expr {$bottom-0.13}]
-    poly_contact $keep $y_keep h
+    set keep_pc [expr {$keep - $lk/2.0 + 0.3}]
+    rect poly [expr {$keep_pc-0.165}] $y_keep [expr {$keep_pc+0.165}] [expr {$y - $wk/2.0 - 0.13}]
+    poly_contact $keep_pc $y_keep h
     vwire locali $trip $y $y_keep
-    hwire locali $y_keep $trip $keep
+    hwire locali $y_keep $trip $keep_pc
     mcon $trip_x $y_keep
     via1 $trip_x $y_keep
 
     # detector gate to rbl
     set y_detect [expr {$y_keep - 0.55}]
-    vwire poly $detect [expr {$bottom-0.13}] $y_detect [expr {$ld/2.0}]
+    vwire poly $detect [expr {$y - $wd/2.0 - 0.13}] $y_detect [expr {$ld/2.0}]
     poly_contact $detect $y_detect v
     to_track $detect $y_detect $rbl_x
     return [list $y $y_keep $y_detect]
@@ -385,7 +404,6 @@ proc draw_sae {top rail_y} {
     lassign $drive_n wdn ldn
     lassign $gate_p wgp lgp
     lassign $gate_n wgn lgn
-    if {abs($wdn - $wgn) > 1e-6} { error "the driver's pull-down and the stack must share their width" }
     set finger_w [expr {$wdp/$drive_p_fingers}]
     set p_bottom [expr {$top - max($finger_w, $wgp)}]
 
@@ -401,11 +419,11 @@ proc draw_sae {top rail_y} {
     lassign [strip p $x_nand $yg $wgp [list c $lgp c $lgp c $lgp c]] \
         supply_1 chain_p sae_n_1 ck_p supply_2 trip_p sae_n_2
     set spacer [expr {$lgp + 0.31 - $lgn}]
-    set x_stack [expr {$chain_p - $lgn/2.0 - 0.31 - $ldn - 0.3}]
+    set x_stack [expr {$chain_p - $lgn/2.0 - 0.34 - $ldn - 0.3}]
     set n_top [expr {$p_bottom - 0.95}]
-    set yn [expr {$n_top - $wgn/2.0}]
+    set yn [expr {$n_top - max($wdn, $wgn)/2.0}]
     set n_bottom [expr {$yn - $wgn/2.0}]
-    lassign [strip n $x_stack $yn $wgn [list c $ldn c $lgn s$spacer $lgn s$spacer $lgn c]] \
+    lassign [joined n $x_stack $yn $wdn [list c $ldn c] $wgn [list c $lgn s$spacer $lgn s$spacer $lgn c]] \
         sae_n_drive drive_gate ground chain - ck - trip sae_n
 
     # pull-up supplies to the rail above
@@ -415,14 +433,14 @@ proc draw_sae {top rail_y} {
     # the driver's gates joined under the pull-ups, sae_n on the pull-down's gate
     set y_bar [expr {$p_bottom - 0.13}]
     rect poly [expr {[lindex $driver 1] - $ldp/2.0}] [expr {$y_bar - 0.15}] [expr {$drive_gate + $ldn/2.0}] $y_bar
-    vwire poly $drive_gate [expr {$y_bar - 0.075}] $n_top [expr {$ldn/2.0}]
+    vwire poly $drive_gate [expr {$y_bar - 0.075}] [expr {$yn + $wdn/2.0}] [expr {$ldn/2.0}]
     set y_sae_n [expr {$y_bar - 0.31}]
     poly_contact $drive_gate $y_sae_n v
     mcon $drive_gate $y_sae_n
     foreach {gp gn} [list $chain_p $chain $ck_p $ck $trip_p $trip] {
         rect poly [expr {min($gp, $gn) - 0.075}] [expr {$n_top + 0.08}] [expr {max($gp, $gn) + 0.075}] [expr {$p_bottom - 0.08}]
         vwire poly $gp [expr {$p_bottom - 0.1}] $p_bottom 0.075
-        vwire poly $gn $n_top [expr {$n_top + 0.1}] 0.075
+        vwire poly $gn [expr {$yn + $wgn/2.0}] [expr {$n_top + 0.1}] [expr {$lgn/2.0}]
     }
 
     # sae_n: both pull-up drains, the stack's drain and the driver's gates
@@ -448,6 +466,7 @@ proc draw_sae {top rail_y} {
 
     # ground to the edge
     set y_ground [expr {$yn - 0.4}]
+    vwire locali $ground $yn $y_ground
     mcon $ground $y_ground
     hwire metal1 $y_ground 0 $ground 0.07
     via1 0 $y_ground
@@ -488,7 +507,7 @@ proc draw_replica {} {
     set vss_2 [expr {$y_rdl - 0.6}]
     vss_rail $vss_2
     set y_rwl [draw_gate_loads $vss_2]
-    lassign [draw_detector_n [expr {$y_rwl - 0.38}]] y_detect y_trip y_rbl
+    lassign [draw_detector_n [expr {$y_rwl - 0.52}]] y_detect y_trip y_rbl
     set n_top [expr {$y_detect - [half $::detect_n] - 0.45}]
     set ::supply_stubs {}
     lassign [draw_word_driver $n_top] p_top p_bottom
