@@ -255,13 +255,21 @@ proc draw_loads {rail} {
 }
 
 # WORD LINE LOAD
-# Dummy access gates with every contact on vss, strapped below to the word line
+# Dummy access gates with every contact on vss, strapped below to the word
+# line. More than eight fit the pitch only in pairs, so they are then drawn as
+# fingers of twice the width, which LVS merges to the same total.
 proc draw_gate_loads {rail} {
     global gate_loads access width rwl_x
     lassign $access w l
+    set fingers $gate_loads
+    if {$gate_loads > 8} {
+        if {$gate_loads % 2} { error "more than eight dummy gates must come in pairs" }
+        set fingers [expr {$gate_loads/2}]
+        set w [expr {2*$w}]
+    }
     set items {c}
-    for {set k 0} {$k < $gate_loads} {incr k} { lappend items $l c }
-    set length [expr {0.6 + $gate_loads*$l + ($gate_loads-1)*0.31}]
+    for {set k 0} {$k < $fingers} {incr k} { lappend items $l c }
+    set length [expr {0.6 + $fingers*$l + ($fingers-1)*0.31}]
     set x0 [expr {floor(($width - $length)/2.0/0.005)*0.005}]
     set y [expr {$rail - 0.36 - $w/2.0}]
     set centres [strip n $x0 $y $w $items]
