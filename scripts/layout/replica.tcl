@@ -4,7 +4,7 @@ source $layout_dir/bitcell.tcl
 source $layout_dir/column.tcl
 
 # SIZES
-# Widths and lengths of spice/replica.spice; a device in fingers is split evenly.
+# Widths and lengths of spice/replica.spice. A device drawn in fingers is split evenly.
 set replica_cells 4
 set gate_loads [expr {16 - 2*$replica_cells}];  # 16 access gates on the word line in all
 set detect_p {1.0 0.2}
@@ -145,10 +145,10 @@ proc draw_replica_column {} {
 }
 
 # DATA LINE LOADS
-# The other block's mux, held off, in an n-well under the column, then the
-# pull-downs of this mux beside the write driver's drain, then the
-# amplifier's gate and the wire.
-proc draw_far_mux {} {
+# The other block's mux, held off: its p-channel half in an n-well under the
+# column, then its n-channel half on one strip with the write driver's drain,
+# then the amplifier's gate and the wire.
+proc draw_far_mux_p {} {
     global centre rdl_x rdlb_x mux_w width
     set y -0.55
     set half_w [expr {$mux_w/2.0}]
@@ -174,7 +174,7 @@ proc draw_far_mux {} {
     return [expr {$y_tap - 0.45}]
 }
 
-proc draw_near_mux {top} {
+proc draw_far_mux_n {top} {
     global centre rdl_x rdlb_x mux_w driver_load width
     set fingers [expr {int([lindex $driver_load 0]/$mux_w + 0.5)}]
     if {abs($fingers*$mux_w - [lindex $driver_load 0]) > 1e-6} {
@@ -193,7 +193,7 @@ proc draw_near_mux {top} {
     set gates {}
     foreach {c g} $centres { lappend contacts $c; if {$g ne ""} { lappend gates $g } }
 
-    # contacts from the left: data, ground, data, ... then supply and complement
+    # counted from the supply contact leftwards, data and ground alternate
     set grounds {}
     set datas {}
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -286,7 +286,7 @@ proc draw_gate_loads {rail} {
 }
 
 # DETECTOR AND KEEPER
-# rbl, keeper, ground, detector, trip on one strip
+# trip, the detector's gate, ground, the keeper's gate and rbl along one strip
 proc draw_detector_n {top} {
     global detect_n keeper rbl_x trip_x
     lassign $detect_n wd ld
@@ -319,9 +319,10 @@ proc draw_detector_n {top} {
 }
 
 # WORD LINE DRIVER
-# rwl, nor's inverter, ground, gwl's pull-down on vdd, rsel's pull-down,
-# sel_n over the n-channel side; the p-channel side under it has the
-# inverter, the pull-up on vdd and the pull-up on rsel, their gates in line.
+# The wl_driver copy with gwl on vdd. The n-channel strip holds the
+# inverter's pull-down and then the NAND's stack, rsel next to sel_n. The
+# p-channel strips under it hold the inverter, the pull-up on vdd and the
+# pull-up on rsel, their gates in line with those above.
 proc draw_word_driver {top} {
     global nand_pa nand_pb nand_n invert_p invert_n rwl_x width
     lassign $nand_n wn ln
@@ -415,7 +416,7 @@ proc draw_sae {top rail_y} {
     set finger_w [expr {$wdp/$drive_p_fingers}]
     set p_bottom [expr {$top - max($finger_w, $wgp)}]
 
-    # driver pull-ups, sae at both ends
+    # driver pull-ups, sae and vdd alternating from the left
     set items {c}
     for {set k 0} {$k < $drive_p_fingers} {incr k} { lappend items $ldp c }
     set yd [expr {$p_bottom + $finger_w/2.0}]
@@ -506,8 +507,8 @@ proc draw_replica {} {
     draw_replica_column
 
     # periphery, from the column's bottom edge down
-    set well_bottom [draw_far_mux]
-    lassign [draw_near_mux [expr {$well_bottom - 0.44}]] y_near grounds
+    set well_bottom [draw_far_mux_p]
+    lassign [draw_far_mux_n [expr {$well_bottom - 0.44}]] y_near grounds
     set vss_1 [expr {$y_near - 1.1}]
     vss_rail $vss_1 {3.3}
     foreach x $grounds { stub $x $y_near $vss_1 }
