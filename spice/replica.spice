@@ -6,14 +6,7 @@
 
 * REPLICA WORD LINE
 xword vdd rsel rwl vdd vss wl_driver
-xgate_load0 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load1 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load2 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load3 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load4 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load5 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load6 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
-xgate_load7 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the replica cells, 16 access gates as on a local word line
+xgate_load vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the 16 - 2k access gates that the replica cells leave, as one
 
 * CELLS
 * Replica cells at the far end of the line, the others off
@@ -35,15 +28,20 @@ xcell14 rbl rblb vss vdd vss bitcell
 xcell15 rbl rblb vss vdd vss bitcell
 
 * PRECHARGE AND DATA LINE LOAD
-* Block 0's mux, always on, and block 1's, always off, put a data line on
-* the replica line as on a read bitline; the amplifier's input gate, the
-* write driver's drain and the wire between the blocks hang on it.
+* Block 0's mux, always on, puts a data line on the replica line as on a read
+* bitline. One MOS capacitor stands for everything else on that data line:
+* the amplifier's input gate (4/0.3), the write driver's enable drain
+* (2/0.15), bit 7's wire in block 0 and to block 1 (2.8/1) and the two
+* drains of block 1's mux. It was sized against those at tt by ngspice, as
+* the charge taken while rdl falls from 1.8 V, divided by the swing:
+*   to 1.5 V   old 36.01 fF   xdata_load 35.98 fF
+*   to 0.9 V   old 35.55 fF   xdata_load 35.49 fF
+* Deck: the old devices on one ramped source and xdata_load on another,
+* vold old 0 pwl(0 1.8 1u 0.5), tran 2n 1u, q = integ(-i(vold)) read where
+* v(old) crosses 1.5 and 0.9 V, the same for the new device.
 xprecharge rbl rblb pre_n vdd precharge
 xmux rbl rblb rdl rdlb vdd vss vdd vss colmux
-xmux_far vdd vdd rdl rdlb vss vdd vdd vss colmux
-xinput_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.58 pd=8.29 ps=8.29 $ the amplifier's input gate
-xdriver_load rdl vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29 $ the write driver's enable drain
-xwire_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ about 23 fF, bit 7's data line wire in block 0 and to block 1
+xdata_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.26 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one device for the amplifier's gate, the write driver's drain, the wire and the other block's mux
 
 * DETECTOR AND KEEPER
 * The keeper holds the line low once the detector has tripped, so a clock

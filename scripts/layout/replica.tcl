@@ -6,7 +6,7 @@ source $layout_dir/column.tcl
 # SIZES
 # Widths and lengths of spice/replica.spice. A device drawn in fingers is split evenly.
 set replica_cells 4
-set gate_loads [expr {16 - 2*$replica_cells}];  # 16 access gates on the word line in all
+set gate_load [list [expr {(16 - 2*$replica_cells)*0.42}] 0.15];  # the access gates that the replica cells leave
 set detect_p {1.0 0.2}
 set detect_n {0.42 0.15}
 set keeper {0.42 1.0}
@@ -15,19 +15,14 @@ set gate_n {2.0 0.15};  # each of three in series
 set drive_p {6.0 0.2}
 set drive_p_fingers 3
 set drive_n {2.0 0.15}
-set input_load {4.0 0.3}
-set input_fingers 2
-set driver_load {2.0 0.15};  # in fingers as wide as the mux devices
-set wire_load {2.8 1.0}
+set data_load {2.0 2.26}
 
-# spice/wl_driver.spice, spice/colmux.spice and the access device
+# spice/wl_driver.spice
 set nand_pa {1.0 0.2}
 set nand_pb {0.42 0.2}
 set nand_n {1.0 0.15}
 set invert_p {2.0 0.2}
 set invert_n {1.0 0.15}
-set mux_w 1.0
-set access {0.42 0.15}
 
 # TRACKS
 # Metal 2 down the column: vss on both edges, vdd in the middle, the data
@@ -36,7 +31,6 @@ set access {0.42 0.15}
 set width $bit_width
 set centre $column_centre
 set rdl_x $bl_x
-set rdlb_x $blb_x
 set rbl_x 1.28
 set rwl_x [expr {$bit_width - $rbl_x}]
 set trip_x 0.75
@@ -144,144 +138,37 @@ proc draw_replica_column {} {
     vwire metal2 $rwl_x 0 [word_line_y 15] 0.07
 }
 
-# DATA LINE LOADS
-# The other block's mux, held off: its p-channel half in an n-well under the
-# column, then its n-channel half on one strip with the write driver's drain,
-# then the amplifier's gate and the wire.
-proc draw_far_mux_p {} {
-    global centre rdl_x rdlb_x mux_w width
-    set y -0.55
-    set half_w [expr {$mux_w/2.0}]
-    set x0 [expr {$centre - 0.605}]
-    lassign [strip p $x0 $y $mux_w {c 0.15 c 0.15 c}] data gate_1 supply gate_2 complement
-    set y_bar [expr {$y - $half_w - 0.13}]
-    rect poly [expr {$gate_1-0.075}] [expr {$y_bar-0.15}] [expr {$gate_2+0.075}] $y_bar
-    set y_tie [expr {$y_bar - 0.2}]
-    poly_contact $supply $y_tie v
-    vwire locali $supply $y $y_tie
-    mcon $supply $y
-    via1 $supply $y
-    to_track $data $y $rdl_x
-    to_track $complement $y $rdlb_x
-
-    # well tap
-    set y_tap [expr {$y_tie + 0.15}]
-    tap n 3.3 $y_tap
-    mcon 3.3 $y_tap
-    mcon $supply $y_tap
-    hwire metal1 $y_tap $supply 3.3 0.07
-    rect nwell 0 [expr {$y_tap - 0.45}] $width 0.3
-    return [expr {$y_tap - 0.45}]
-}
-
-proc draw_far_mux_n {top} {
-    global centre rdl_x rdlb_x mux_w driver_load width
-    set fingers [expr {int([lindex $driver_load 0]/$mux_w + 0.5)}]
-    if {abs($fingers*$mux_w - [lindex $driver_load 0]) > 1e-6} {
-        error "the driver load is drawn in fingers as wide as the mux devices"
-    }
-    set l [lindex $driver_load 1]
-    set items {}
-    for {set k 0} {$k < $fingers} {incr k} { lappend items c $l }
-    lappend items c 0.15 c 0.15 c
-    set half_w [expr {$mux_w/2.0}]
-    set y [expr {$top - $half_w}]
-    set length [expr {0.3 + $fingers*($l + 0.31) + 2*0.15 + 0.31 + 0.3}]
-    set x0 [expr {$centre + 0.605 - $length}]
-    set centres [strip n $x0 $y $mux_w $items]
-    set contacts {}
-    set gates {}
-    foreach {c g} $centres { lappend contacts $c; if {$g ne ""} { lappend gates $g } }
-
-    # counted from the supply contact leftwards, data and ground alternate
-    set grounds {}
-    set datas {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [lindex $contacts end-[expr {2 + $k}]]
-        if {$k % 2 == 0} { lappend datas $x } else { lappend grounds $x }
-    }
-    set supply [lindex $contacts end-1]
-    set complement [lindex $contacts end]
-
-    # every gate on vss through the first ground contact
-    set y_bar [expr {$y + $half_w + 0.13}]
-    rect poly [expr {[lindex $gates 0]-$l/2}] $y_bar [expr {[lindex $gates end]+0.075}] [expr {$y_bar+0.15}]
-    set ground [lindex $grounds 0]
-    set y_tie [expr {$y_bar + 0.22}]
-    poly_contact $ground $y_tie v
-    vwire locali $ground $y $y_tie
-
-    set left [lindex $datas end]
-    set right [lindex $datas 0]
-    mcon $left $y
-    mcon $right $y
-    hwire metal1 $y $rdl_x $right 0.07
-    via1 $rdl_x $y
-    mcon $supply $y
-    via1 $supply $y
-    to_track $complement $y $rdlb_x
-    return [list $y $grounds]
-}
-
-# Both loads have every contact on vss and their gates on rdl.
+# DATA LINE AND WORD LINE LOADS
+# One strip on vss: the data line load's long gate, then the word line load
+# in fingers no wider than it, sharing the contact between them.
 proc draw_loads {rail} {
-    global input_load input_fingers wire_load rdl_x
-    lassign $input_load wi li
-    lassign $wire_load ww lw
-    set finger_w [expr {$wi/$input_fingers}]
-    set top [expr {$rail - 0.5}]
+    global data_load gate_load rdl_x rwl_x width
+    lassign $data_load wc lc
+    lassign $gate_load wg lg
+    set fingers [expr {int(ceil($wg/$wc - 1e-6))}]
+    set wf [expr {$wg/$fingers}]
     set items {c}
-    for {set k 0} {$k < $input_fingers} {incr k} { lappend items $li c }
-    set y_input [expr {$top - $finger_w/2.0}]
-    set input [strip n 0.2 $y_input $finger_w $items]
-    set y_wire [expr {$top - $ww/2.0}]
-    set wire [strip n [expr {$::strip_end + 0.27}] $y_wire $ww [list c $lw c]]
-    set bottom [expr {min($y_input - $finger_w/2.0, $y_wire - $ww/2.0) - 0.13}]
-    set y_bar [expr {$bottom - 0.15}]
-    foreach {c g} $input { stub $c $y_input $rail }
-    foreach {c g} $input {
-        if {$g ne ""} {
-            rect poly [expr {$g-$li/2.0}] $bottom [expr {$g+$li/2.0}] [expr {$y_input - $finger_w/2.0}]
-        }
-    }
-    foreach {c g} $wire { stub $c $y_wire $rail }
-    set first [lindex $input 1]
-    rect poly [expr {$first-$li/2.0}] $y_bar [expr {[lindex $wire 1]+$lw/2.0}] $bottom
-    set y_pc [expr {$y_bar - 0.16}]
-    poly_contact $first $y_pc v
-    to_track $first $y_pc $rdl_x
-    vwire metal2 $rdl_x 0 $y_pc 0.13
-    return $y_pc
-}
-
-# WORD LINE LOAD
-# Dummy access gates with every contact on vss, strapped below to the word
-# line. More than eight fit the pitch only in pairs, so they are then drawn as
-# fingers of twice the width, which LVS merges to the same total.
-proc draw_gate_loads {rail} {
-    global gate_loads access width rwl_x
-    lassign $access w l
-    set fingers $gate_loads
-    if {$gate_loads > 8} {
-        if {$gate_loads % 2} { error "more than eight dummy gates must come in pairs" }
-        set fingers [expr {$gate_loads/2}]
-        set w [expr {2*$w}]
-    }
-    set items {c}
-    for {set k 0} {$k < $fingers} {incr k} { lappend items $l c }
-    set length [expr {0.6 + $fingers*$l + ($fingers-1)*0.31}]
-    set x0 [expr {floor(($width - $length)/2.0/0.005)*0.005}]
-    set y [expr {$rail - 0.36 - $w/2.0}]
-    set centres [strip n $x0 $y $w $items]
+    for {set k 0} {$k < $fingers} {incr k} { lappend items $lg c }
+    set y [expr {$rail - 0.5 - max($wc, $wf)/2.0}]
+    set centres [joined n 0.2 $y $wc [list c $lc c] $wf $items]
+    if {$::strip_end > $width - 0.13} { error "the loads do not fit the pitch" }
     foreach {c g} $centres { stub $c $y $rail }
-    set bottom [expr {$y - $w/2.0 - 0.13}]
-    set left [expr {min([lindex $centres 1] - $l/2.0, $rwl_x - 0.165)}]
-    set right [expr {max([lindex $centres end-1] + $l/2.0, $rwl_x + 0.165)}]
-    rect poly $left [expr {$bottom-0.15}] $right $bottom
-    set y_pc [expr {$bottom - 0.31}]
-    poly_contact $rwl_x $y_pc v
-    mcon $rwl_x $y_pc
-    via1 $rwl_x $y_pc
+
+    # data line load's gate to rdl at its left end
+    set y_pc [expr {$y - $wc/2.0 - 0.29}]
+    set gate [lindex $centres 1]
+    set x_pc [expr {$gate - $lc/2.0 + 0.2}]
+    vwire poly $x_pc [expr {$y - $wc/2.0}] $y_pc 0.075
+    poly_contact $x_pc $y_pc v
+    to_track $x_pc $y_pc $rdl_x
+    vwire metal2 $rdl_x 0 $y_pc 0.13
+
+    # word line load's gates joined below, contacted at the last one
+    set first [lindex $centres 3]
+    set last [lindex $centres end-1]
+    rect poly [expr {$first - $lg/2.0}] $y_pc [expr {$last + $lg/2.0}] [expr {$y - $wf/2.0 - 0.13}]
+    poly_contact $last $y_pc v
+    to_track $last $y_pc $rwl_x
     return $y_pc
 }
 
@@ -502,20 +389,14 @@ proc draw_sae {top rail_y} {
 
 # REPLICA
 proc draw_replica {} {
-    global width centre rdl_x rdlb_x rbl_x rwl_x trip_x pre_n_y top_tap_y equal_strap_y
+    global width centre rdl_x rbl_x rwl_x trip_x pre_n_y top_tap_y equal_strap_y
     fresh replica
     draw_replica_column
 
     # periphery, from the column's bottom edge down
-    set well_bottom [draw_far_mux_p]
-    lassign [draw_far_mux_n [expr {$well_bottom - 0.44}]] y_near grounds
-    set vss_1 [expr {$y_near - 1.1}]
-    vss_rail $vss_1 {3.3}
-    foreach x $grounds { stub $x $y_near $vss_1 }
-    set y_rdl [draw_loads $vss_1]
-    set vss_2 [expr {$y_rdl - 0.6}]
-    vss_rail $vss_2
-    set y_rwl [draw_gate_loads $vss_2]
+    set vss_y -0.25
+    vss_rail $vss_y {3.3}
+    set y_rwl [draw_loads $vss_y]
     lassign [draw_detector_n [expr {$y_rwl - 0.52}]] y_detect y_trip y_rbl
     set n_top [expr {$y_detect - [half $::detect_n] - 0.45}]
     set ::supply_stubs {}
@@ -533,7 +414,6 @@ proc draw_replica {} {
         rect metal2 [expr {$x-0.13}] $bottom [expr {$x+0.13}] $top_tap_y
     }
     rect metal2 [expr {$centre-0.13}] $vdd_y [expr {$centre+0.13}] $top_tap_y
-    vwire metal2 $rdlb_x 0 $y_near 0.13
     vwire metal2 $rbl_x $equal_strap_y $y_rbl_p 0.07
     vwire metal2 $rwl_x $::word_rwl_y 0 0.07
     vwire metal2 $trip_x $y_trip $::trip_bottom 0.07
