@@ -368,23 +368,24 @@ proc draw_sae {top rail_y} {
     via1 0 $y_ground
     rail_tap p 0.45 $y_ground
 
-    # inputs under the stack, one level each
+    # inputs under the stack, ck a level below the outer two
     set y_input [expr {$n_bottom - 0.35}]
-    foreach gate [list $trip $ck $chain] name {trip ck chain_ok} {
-        vwire poly $gate [expr {$n_bottom - 0.13}] $y_input [expr {$lgn/2.0}]
-        poly_contact $gate $y_input v
-        mcon $gate $y_input
+    set y_ck [expr {$y_input - 0.55}]
+    foreach gate [list $trip $chain $ck] name {trip chain_ok ck} y [list $y_input $y_input $y_ck] {
+        vwire poly $gate [expr {$n_bottom - 0.13}] $y [expr {$lgn/2.0}]
+        poly_contact $gate $y v
+        mcon $gate $y
         if {$name eq "trip"} {
-            hwire metal1 $y_input $trip_x $gate 0.07
-            via1 $trip_x $y_input
-            set ::trip_bottom $y_input
+            via1 $gate $y
+            hwire metal2 $y $trip_x $gate 0.07
+            via1 $trip_x $y
+            set ::trip_bottom $y
         } else {
-            label_at $name metal1 $gate $y_input
+            label_at $name metal1 $gate $y
         }
-        set y_input [expr {$y_input - 0.55}]
     }
     set ::sae_p_bottom $p_bottom
-    return [expr {$y_input + 0.55 - 0.165}]
+    return [expr {$y_ck - 0.165}]
 }
 
 # REPLICA
