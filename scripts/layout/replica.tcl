@@ -21,7 +21,7 @@ set data_load {2.0 2.26}
 set nand_pa {1.0 0.2}
 set nand_pb {0.42 0.2}
 set nand_n {1.0 0.15}
-set invert_p {2.0 0.2}
+set invert_p {2.0 0.2};  # two fingers, rwl at both ends
 set invert_n {1.0 0.15}
 
 # TRACKS
@@ -209,7 +209,9 @@ proc draw_detector_n {top} {
 # The wl_driver copy with gwl on vdd. The n-channel strip holds the
 # inverter's pull-down and then the NAND's stack, rsel next to sel_n. The
 # p-channel strips under it hold the inverter, the pull-up on vdd and the
-# pull-up on rsel, their gates in line with those above.
+# pull-up on rsel, their gates in line with those above. The inverter's two
+# fingers keep rwl on the outer contacts, which together have the junction
+# of the unfolded drain, so that rwl keeps its load.
 proc draw_word_driver {top} {
     global nand_pa nand_pb nand_n invert_p invert_n rwl_x width
     lassign $nand_n wn ln
@@ -233,19 +235,21 @@ proc draw_word_driver {top} {
     set y_sel [expr {$n_bottom - 0.35}]
     set y_tie [expr {$y_sel - 0.45}]
     set p_top [expr {$y_tie - 0.4}]
+    set wip [expr {$wip/2.0}]
     set yp [expr {$p_top - max($wip, $wpa)/2.0}]
-    set xp [expr {$x0 - 0.025}]
-    lassign [strip p $xp $yp $wip [list c $lip j0.5]] rwl_p invert_p_gate -
-    lassign [strip p [expr {$::strip_end - 0.5}] $yp $wpb [list c0.5 $lpb c0.5]] supply_1 pb_gate sel_p
-    lassign [strip p [expr {$::strip_end - 0.5}] $yp $wpa [list j0.5 $lpa c]] - pa_gate supply_2
+    set x_nand [expr {$width - 0.075 - 0.3 - $lpb - 0.34 - $lpa - 0.3}]
+    set x_invert [expr {$x_nand - 0.27 - 0.3 - 2*$lip - 0.31 - 0.3}]
+    lassign [strip p $x_invert $yp $wip [list c $lip c $lip c]] rwl_outer invert_p_outer supply_0 invert_p_gate rwl_p
+    lassign [joined p $x_nand $yp $wpb [list c $lpb c] $wpa [list c $lpa c]] supply_1 pb_gate sel_p pa_gate supply_2
+    rect poly [expr {$invert_p_outer - $lip/2.0}] [expr {$p_top + 0.08}] [expr {$invert_p_gate + 0.075}] [expr {$p_top + 0.23}]
 
     # gates straight through, widened only outside the diffusions
     foreach gn [list $invert_gate $vdd_gate $rsel_gate] gp [list $invert_p_gate $pb_gate $pa_gate] \
-            w [list $wip $wpb $wpa] {
+            w [list $wip $wpb $wpa] l [list $lip $lpb $lpa] {
         set left [expr {min($gn, $gp) - 0.075}]
         set right [expr {max($gn, $gp) + 0.075}]
         rect poly $left [expr {$yp + $w/2.0 + 0.08}] $right [expr {$n_bottom - 0.08}]
-        vwire poly $gp [expr {$yp + $w/2.0}] [expr {$yp + $w/2.0 + 0.1}] 0.075
+        rect poly [expr {$gp - $l/2.0}] [expr {$yp + $w/2.0}] [expr {$gp + $l/2.0}] [expr {$yp + $w/2.0 + 0.28}]
         vwire poly $gn [expr {$n_bottom - 0.1}] $n_bottom 0.075
     }
 
@@ -262,16 +266,19 @@ proc draw_word_driver {top} {
     poly_contact $vdd_gate $y_tie v
     vwire locali $supply_1 $yp $y_tie
     hwire locali $y_tie $supply_1 $vdd_gate
-    poly_contact $rsel_gate $y_tie v
-    mcon $rsel_gate $y_tie
-    label_at rsel metal1 $rsel_gate $y_tie
+    set x_rsel [expr {$rsel_gate + 0.05}]
+    poly_contact $x_rsel $y_tie v
+    mcon $x_rsel $y_tie
+    label_at rsel metal1 $x_rsel $y_tie
 
     # inverter drain to rwl, supplies to the rail below
-    mcon $rwl_p [expr {$yp - 0.5}]
-    hwire metal1 [expr {$yp - 0.5}] $rwl_p $rwl_x 0.07
-    via1 $rwl_x [expr {$yp - 0.5}]
-    foreach x [list $supply_1 $supply_2] { lappend ::supply_stubs $x $yp }
-    set ::word_rwl_y [expr {$yp - 0.5}]
+    set y_rwl [expr {$yp - 0.3}]
+    mcon $rwl_outer $y_rwl
+    mcon $rwl_p $y_rwl
+    hwire metal1 $y_rwl $rwl_outer $rwl_x 0.07
+    via1 $rwl_x $y_rwl
+    foreach x [list $supply_0 $supply_1 $supply_2] { lappend ::supply_stubs $x $yp }
+    set ::word_rwl_y $y_rwl
     return [list $p_top [expr {$yp - max($wip, $wpa)/2.0}]]
 }
 
@@ -279,12 +286,14 @@ proc draw_detector_p {top} {
     global detect_p rbl_x trip_x
     lassign $detect_p w l
     set y [expr {$top - $w/2.0}]
-    lassign [strip p 0.3 $y $w [list c $l c]] trip gate supply
+    lassign [strip p 0.085 $y $w [list c $l c]] trip gate supply
     set y_pc [expr {$top + 0.4}]
     vwire poly $gate [expr {$top + 0.13}] $y_pc [expr {$l/2.0}]
     poly_contact $gate $y_pc v
     to_track $gate $y_pc $rbl_x
-    to_track $trip $y $trip_x
+    mcon $trip $y
+    hwire metal1 $y $trip $trip_x 0.145
+    via1 $trip_x $y
     lappend ::supply_stubs $supply $y
     return [expr {$y - $w/2.0}]
 }
@@ -407,8 +416,8 @@ proc draw_replica {} {
     foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
     set y_rbl_p [expr {$p_top + 0.4}]
     set bottom [draw_sae [expr {$vdd_y - 0.5}] $vdd_y]
-    vdd_rail $vdd_y {1.5}
-    rect nwell 0 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
+    vdd_rail $vdd_y {1.4}
+    rect nwell -0.1 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
 
     set bottom [expr {$bottom - 0.1}]
     foreach x [list 0 $width] {
