@@ -34,6 +34,7 @@ set rdl_x $bl_x
 set rbl_x 1.28
 set rwl_x [expr {$bit_width - $rbl_x}]
 set trip_x 0.75
+set driver_x 1.9;  # left end of the word line driver's n-channel strip
 
 # Rails in metal 1 over a bar of local interconnect, which the contact stubs reach
 proc across_rail {y taps kind} {
@@ -173,36 +174,38 @@ proc draw_loads {rail} {
 }
 
 # DETECTOR AND KEEPER
-# trip, the detector's gate, ground, the keeper's gate and rbl along one strip
+# Left of the word line driver's n-channel strip: the keeper, then the
+# detector, whose gate runs straight down to the p-channel detector's.
 proc draw_detector_n {top} {
     global detect_n keeper rbl_x trip_x
     lassign $detect_n wd ld
     lassign $keeper wk lk
-    set y [expr {$top - max($wd, $wk)/2.0}]
-    lassign [joined n 0.3 $y $wd [list c $ld c] $wk [list c $lk c]] trip detect ground keep rbl
-    to_track $ground $y 0
-    mcon $rbl $y
-    hwire metal1 $y $rbl 1.6 0.07
-    via1 1.6 $y
-    hwire metal2 $y $rbl_x 1.6 0.16
 
-    # keeper gate below, tied to trip near its left end whatever its length
-    set bottom [expr {$y - max($wd, $wk)/2.0}]
-    set y_keep [expr {$bottom - 0.38}]
-    set keep_pc [expr {$keep - $lk/2.0 + 0.3}]
-    rect poly [expr {$keep_pc-0.165}] $y_keep [expr {$keep_pc+0.165}] [expr {$y - $wk/2.0 - 0.13}]
+    # keeper, ground at the edge and rbl at its track
+    set yk [expr {$top - $wk/2.0}]
+    lassign [strip n 0.07 $yk $wk [list c0.28 $lk c0.28]] ground keep rbl
+    if {$::strip_end > $::driver_x - 0.27 + 1e-6} { error "the keeper does not fit beside the word line driver" }
+    mcon $ground $yk
+    hwire metal1 $yk 0 $ground 0.145
+    via1 0 $yk
+    to_track $rbl $yk $rbl_x
+
+    # keeper gate to trip, clear of the detector's gate
+    set y_keep [expr {$yk - $wk/2.0 - 0.275}]
+    set keep_pc [expr {0.085 + 0.3 + $ld + 0.21 + 0.165}]
     poly_contact $keep_pc $y_keep h
-    vwire locali $trip $y $y_keep
-    hwire locali $y_keep $trip $keep_pc
-    mcon $trip_x $y_keep
+    mcon $keep_pc $y_keep
+    hwire metal1 $y_keep $trip_x $keep_pc 0.145
     via1 $trip_x $y_keep
 
-    # detector gate to rbl
-    set y_detect [expr {$y_keep - 0.55}]
-    vwire poly $detect [expr {$y - $wd/2.0 - 0.13}] $y_detect [expr {$ld/2.0}]
-    poly_contact $detect $y_detect v
-    to_track $detect $y_detect $rbl_x
-    return [list $y $y_keep $y_detect]
+    # detector, its ground to the keeper's
+    set yd [expr {$y_keep - 0.275 - $wd/2.0}]
+    lassign [strip n 0.085 $yd $wd [list c $ld c]] ground_d detect trip
+    vwire locali $ground $yd $yk
+    mcon $trip $yd
+    hwire metal1 $yd $trip $trip_x 0.145
+    via1 $trip_x $yd
+    return [list $yk $y_keep $detect [expr {$yd - $wd/2.0}]]
 }
 
 # WORD LINE DRIVER
@@ -217,7 +220,7 @@ proc draw_word_driver {top} {
     lassign $nand_n wn ln
     lassign $invert_n wi li
     if {abs($wn - $wi) > 1e-6} { error "the word line driver's n-channel devices must share their width" }
-    set x0 1.9
+    set x0 $::driver_x
     set yn [expr {$top - $wn/2.0}]
     lassign [strip n $x0 $yn $wn [list c $li c0.55 $ln s0.6 $ln c]] rwl_n invert_gate ground vdd_gate - rsel_gate sel_n
     set n_bottom [expr {$yn - $wn/2.0}]
@@ -282,13 +285,15 @@ proc draw_word_driver {top} {
     return [list $p_top [expr {$yp - max($wip, $wpa)/2.0}]]
 }
 
-proc draw_detector_p {top} {
+proc draw_detector_p {top gate_n bottom_n} {
     global detect_p rbl_x trip_x
     lassign $detect_p w l
     set y [expr {$top - $w/2.0}]
     lassign [strip p 0.085 $y $w [list c $l c]] trip gate supply
     set y_pc [expr {$top + 0.4}]
     vwire poly $gate [expr {$top + 0.13}] $y_pc [expr {$l/2.0}]
+    rect poly [expr {min($gate, $gate_n) - 0.075}] [expr {$top + 0.08}] \
+        [expr {max($gate, $gate_n) + 0.075}] [expr {$bottom_n - 0.08}]
     poly_contact $gate $y_pc v
     to_track $gate $y_pc $rbl_x
     mcon $trip $y
@@ -407,11 +412,11 @@ proc draw_replica {} {
     set vss_y -0.25
     vss_rail $vss_y {3.3}
     set y_rwl [draw_loads $vss_y]
-    lassign [draw_detector_n [expr {$y_rwl - 0.52}]] y_detect y_trip y_rbl
-    set n_top [expr {$y_detect - [half $::detect_n] - 0.45}]
+    set n_top [expr {$y_rwl - 0.52}]
+    lassign [draw_detector_n $n_top] y_keeper y_trip detect_gate detect_bottom_n
     set ::supply_stubs {}
     lassign [draw_word_driver $n_top] p_top p_bottom
-    set detect_bottom [draw_detector_p $p_top]
+    set detect_bottom [draw_detector_p $p_top $detect_gate $detect_bottom_n]
     set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.6}]
     foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
     set y_rbl_p [expr {$p_top + 0.4}]
