@@ -330,7 +330,7 @@ proc draw_sae {top rail_y} {
         supply_1 chain_p sae_n_1 ck_p supply_2 trip_p sae_n_2
     set spacer [expr {$lgp + 0.31 - $lgn}]
     set x_stack [expr {$chain_p - $lgn/2.0 - 0.34 - $ldn - 0.3}]
-    set n_top [expr {$p_bottom - 0.95}]
+    set n_top [expr {$p_bottom - 0.6}]
     set yn [expr {$n_top - max($wdn, $wgn)/2.0}]
     set n_bottom [expr {$yn - $wgn/2.0}]
     lassign [joined n $x_stack $yn $wdn [list c $ldn c] $wgn [list c $lgn s$spacer $lgn s$spacer $lgn c]] \
@@ -344,8 +344,8 @@ proc draw_sae {top rail_y} {
     set y_bar [expr {$p_bottom - 0.13}]
     rect poly [expr {[lindex $driver 1] - $ldp/2.0}] [expr {$y_bar - 0.15}] [expr {$drive_gate + $ldn/2.0}] $y_bar
     vwire poly $drive_gate [expr {$y_bar - 0.075}] [expr {$yn + $wdn/2.0}] [expr {$ldn/2.0}]
-    set y_sae_n [expr {$y_bar - 0.31}]
-    poly_contact $drive_gate $y_sae_n v
+    set y_sae_n [expr {$p_bottom - 0.32}]
+    poly_contact $drive_gate $y_sae_n h
     mcon $drive_gate $y_sae_n
     foreach {gp gn} [list $chain_p $chain $ck_p $ck $trip_p $trip] {
         rect poly [expr {min($gp, $gn) - 0.075}] [expr {$n_top + 0.08}] [expr {max($gp, $gn) + 0.075}] [expr {$p_bottom - 0.08}]
