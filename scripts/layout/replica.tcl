@@ -417,10 +417,10 @@ proc draw_replica {} {
     set ::supply_stubs {}
     lassign [draw_word_driver $n_top] p_top p_bottom
     set detect_bottom [draw_detector_p $p_top $detect_gate $detect_bottom_n]
-    set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.6}]
+    set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.48}]
     foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
     set y_rbl_p [expr {$p_top + 0.4}]
-    set bottom [draw_sae [expr {$vdd_y - 0.5}] $vdd_y]
+    set bottom [draw_sae [expr {$vdd_y - 0.48}] $vdd_y]
     vdd_rail $vdd_y {1.4}
     rect nwell -0.1 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
 
