@@ -43,11 +43,6 @@ proc across_rail {y taps kind} {
     foreach x $taps { rail_tap $kind $x $y }
     foreach x {1.0 2.6} { mcon $x $y }
 }
-proc vss_rail {y {taps {}}} {
-    across_rail $y $taps p
-    via1 0 $y
-    via1 $::width $y
-}
 proc vdd_rail {y {taps {}}} {
     across_rail $y $taps n
     via1 $::centre $y
@@ -63,8 +58,6 @@ proc to_track {x y track} {
     hwire metal1 $y $x $track 0.07
     via1 $track $y
 }
-
-proc half {size} { return [expr {[lindex $size 0]/2.0}] }
 
 # Two strips that share the first one's last contact, one strip if their
 # widths agree; returns the centres with the shared contact once
@@ -141,8 +134,10 @@ proc draw_replica_column {} {
 
 # DATA LINE AND WORD LINE LOADS
 # One strip on vss: the data line load's long gate, then the word line load
-# in fingers no wider than it, sharing the contact between them.
-proc draw_loads {rail} {
+# in fingers no wider than it, sharing the contact between them. The strip
+# sits just under the column's mux gates, and its contacts reach the vss
+# tracks along one strap in metal 1.
+proc draw_loads {top} {
     global data_load gate_load rdl_x rwl_x width
     lassign $data_load wc lc
     lassign $gate_load wg lg
@@ -150,10 +145,13 @@ proc draw_loads {rail} {
     set wf [expr {$wg/$fingers}]
     set items {c}
     for {set k 0} {$k < $fingers} {incr k} { lappend items $lg c }
-    set y [expr {$rail - 0.5 - max($wc, $wf)/2.0}]
+    set y [expr {$top - max($wc, $wf)/2.0}]
     set centres [joined n 0.2 $y $wc [list c $lc c] $wf $items]
     if {$::strip_end > $width - 0.13} { error "the loads do not fit the pitch" }
-    foreach {c g} $centres { stub $c $y $rail }
+    foreach {c g} $centres { mcon $c $y }
+    hwire metal1 $y 0 $width 0.145
+    via1 0 $y
+    via1 $width $y
 
     # data line load's gate to rdl at its left end
     set y_pc [expr {$y - $wc/2.0 - 0.29}]
@@ -409,9 +407,7 @@ proc draw_replica {} {
     draw_replica_column
 
     # periphery, from the column's bottom edge down
-    set vss_y -0.25
-    vss_rail $vss_y {3.3}
-    set y_rwl [draw_loads $vss_y]
+    set y_rwl [draw_loads -0.06]
     set n_top [expr {$y_rwl - 0.52}]
     lassign [draw_detector_n $n_top] y_keeper y_trip detect_gate detect_bottom_n
     set ::supply_stubs {}
