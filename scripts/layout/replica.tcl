@@ -304,8 +304,8 @@ proc draw_detector_p {top gate_n bottom_n} {
 # SAE GATE AND DRIVER
 # The p-channel side lies on top: the driver's pull-ups, then the three
 # pull-ups on chain_ok, ck and trip, gates in line with the n-channel stack
-# below them, whose ground the driver's pull-down shares. The inputs are
-# contacted under the stack, trip nearest, because trip comes last.
+# below them, whose ground the driver's pull-down shares. trip and chain_ok
+# are contacted under the stack and ck above its pull-up.
 proc draw_sae {top rail_y} {
     global gate_p gate_n drive_p drive_p_fingers drive_n trip_x
     lassign $drive_p wdp ldp
@@ -380,24 +380,33 @@ proc draw_sae {top rail_y} {
     via1 0 $y_ground
     rail_tap p 0.45 $y_ground
 
-    # inputs under the stack, ck a level below the outer two
+    # ck contacted above its pull-up, between the supply stubs
+    set p_top [expr {$yg + $wgp/2.0}]
+    set y_ck [expr {$p_top + 0.55}]
+    set x_ck [expr {($supply_1 + $supply_2)/2.0 + 0.05}]
+    rect poly [expr {$ck_p - $lgp/2.0}] $p_top [expr {$ck_p + $lgp/2.0}] $y_ck
+    hwire poly $y_ck $x_ck $ck_p 0.075
+    poly_contact $x_ck $y_ck v
+    mcon $x_ck $y_ck
+    label_at ck metal1 $x_ck $y_ck
+
+    # trip and chain_ok under the stack
     set y_input [expr {$n_bottom - 0.35}]
-    set y_ck [expr {$y_input - 0.55}]
-    foreach gate [list $trip $chain $ck] name {trip chain_ok ck} y [list $y_input $y_input $y_ck] {
-        vwire poly $gate [expr {$n_bottom - 0.13}] $y [expr {$lgn/2.0}]
-        poly_contact $gate $y v
-        mcon $gate $y
+    foreach gate [list $trip $chain] name {trip chain_ok} {
+        vwire poly $gate [expr {$n_bottom - 0.13}] $y_input [expr {$lgn/2.0}]
+        poly_contact $gate $y_input v
+        mcon $gate $y_input
         if {$name eq "trip"} {
-            via1 $gate $y
-            hwire metal2 $y $trip_x $gate 0.07
-            via1 $trip_x $y
-            set ::trip_bottom $y
+            via1 $gate $y_input
+            hwire metal2 $y_input $trip_x $gate 0.07
+            via1 $trip_x $y_input
+            set ::trip_bottom $y_input
         } else {
-            label_at $name metal1 $gate $y
+            label_at $name metal1 $gate $y_input
         }
     }
     set ::sae_p_bottom $p_bottom
-    return [expr {$y_ck - 0.165}]
+    return [expr {$y_input - 0.165}]
 }
 
 # REPLICA
