@@ -233,9 +233,9 @@ proc draw_word_driver {top} {
     lassign $invert_p wip lip
     lassign $nand_pb wpb lpb
     lassign $nand_pa wpa lpa
-    set y_sel [expr {$n_bottom - 0.35}]
+    set y_sel [expr {$n_bottom - 0.3}]
     set y_tie [expr {$y_sel - 0.45}]
-    set p_top [expr {$y_tie - 0.4}]
+    set p_top [expr {$y_tie - 0.37}]
     set wip [expr {$wip/2.0}]
     set yp [expr {$p_top - max($wip, $wpa)/2.0}]
     set x_nand [expr {$width - 0.075 - 0.3 - $lpb - 0.34 - $lpa - 0.3}]
@@ -255,7 +255,7 @@ proc draw_word_driver {top} {
     }
 
     # sel_n: both drains and the inverter's gate
-    poly_contact $invert_gate $y_sel v
+    poly_contact $invert_gate $y_sel h
     mcon $invert_gate $y_sel
     vwire locali $sel_n $yn $y_sel
     mcon $sel_n $y_sel
@@ -288,7 +288,7 @@ proc draw_detector_p {top gate_n bottom_n} {
     lassign $detect_p w l
     set y [expr {$top - $w/2.0}]
     lassign [strip p 0.085 $y $w [list c $l c]] trip gate supply
-    set y_pc [expr {$top + 0.4}]
+    set y_pc [expr {$top + 0.37}]
     vwire poly $gate [expr {$top + 0.13}] $y_pc [expr {$l/2.0}]
     rect poly [expr {min($gate, $gate_n) - 0.075}] [expr {$top + 0.08}] \
         [expr {max($gate, $gate_n) + 0.075}] [expr {$bottom_n - 0.08}]
@@ -298,7 +298,7 @@ proc draw_detector_p {top gate_n bottom_n} {
     hwire metal1 $y $trip $trip_x 0.145
     via1 $trip_x $y
     lappend ::supply_stubs $supply $y
-    return [expr {$y - $w/2.0}]
+    return [list [expr {$y - $w/2.0}] $y_pc]
 }
 
 # SAE GATE AND DRIVER
@@ -391,10 +391,10 @@ proc draw_sae {top rail_y} {
     label_at ck metal1 $x_ck $y_ck
 
     # trip and chain_ok under the stack
-    set y_input [expr {$n_bottom - 0.35}]
+    set y_input [expr {$n_bottom - 0.28}]
     foreach gate [list $trip $chain] name {trip chain_ok} {
         vwire poly $gate [expr {$n_bottom - 0.13}] $y_input [expr {$lgn/2.0}]
-        poly_contact $gate $y_input v
+        poly_contact $gate $y_input h
         mcon $gate $y_input
         if {$name eq "trip"} {
             via1 $gate $y_input
@@ -421,15 +421,14 @@ proc draw_replica {} {
     lassign [draw_detector_n $n_top] y_keeper y_trip detect_gate detect_bottom_n
     set ::supply_stubs {}
     lassign [draw_word_driver $n_top] p_top p_bottom
-    set detect_bottom [draw_detector_p $p_top $detect_gate $detect_bottom_n]
+    lassign [draw_detector_p $p_top $detect_gate $detect_bottom_n] detect_bottom y_rbl_p
     set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.48}]
     foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
-    set y_rbl_p [expr {$p_top + 0.4}]
     set bottom [draw_sae [expr {$vdd_y - 0.48}] $vdd_y]
     vdd_rail $vdd_y {1.4}
     rect nwell -0.1 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
 
-    set bottom [expr {$bottom - 0.1}]
+    set bottom [expr {$bottom + 0.165 - 0.1}]
     foreach x [list 0 $width] {
         rect metal2 [expr {$x-0.13}] $bottom [expr {$x+0.13}] $top_tap_y
     }
