@@ -13,7 +13,7 @@ set keeper {0.42 1.0}
 set gate_p {1.0 0.2};  # each of three in parallel
 set gate_n {2.0 0.15};  # each of three in series
 set drive_p {6.0 0.2}
-set drive_p_fingers 3
+set drive_p_fingers 4
 set drive_n {2.0 0.15}
 set data_load {2.0 2.26}
 
@@ -303,7 +303,8 @@ proc draw_detector_p {top gate_n bottom_n} {
 
 # SAE GATE AND DRIVER
 # The p-channel side lies on top: the driver's pull-ups, then the three
-# pull-ups on chain_ok, ck and trip, gates in line with the n-channel stack
+# pull-ups on chain_ok, ck and trip on the same diffusion, sharing a supply
+# contact with the driver and bottom-aligned with it, gates in line with the n-channel stack
 # below them, whose ground the driver's pull-down shares. trip and chain_ok
 # are contacted under the stack and ck above its pull-up.
 proc draw_sae {top rail_y} {
@@ -313,18 +314,20 @@ proc draw_sae {top rail_y} {
     lassign $gate_p wgp lgp
     lassign $gate_n wgn lgn
     set finger_w [expr {$wdp/$drive_p_fingers}]
-    set p_bottom [expr {$top - max($finger_w, $wgp)}]
+    if {$drive_p_fingers % 2 || $finger_w < $wgp} {
+        error "the driver's pull-up needs an even number of fingers no narrower than the gate's"
+    }
+    set p_bottom [expr {$top - $finger_w}]
 
-    # driver pull-ups, sae and vdd alternating from the left
+    # driver pull-ups, vdd and sae alternating from the left
     set items {c}
     for {set k 0} {$k < $drive_p_fingers} {incr k} { lappend items $ldp c }
     set yd [expr {$p_bottom + $finger_w/2.0}]
-    set driver [strip p 0.2 $yd $finger_w $items]
-    set x_nand [expr {$::strip_end + 0.27}]
+    set driver [strip p 0.1 $yd $finger_w [concat [lrange $items 0 end-1] j0.34]]
 
     # gate pull-ups and the stack, the spacers setting the stack's pitch to theirs
     set yg [expr {$p_bottom + $wgp/2.0}]
-    lassign [strip p $x_nand $yg $wgp [list c $lgp c $lgp c $lgp c]] \
+    lassign [strip p [expr {$::strip_end - 0.34}] $yg $wgp [list c0.34 $lgp c $lgp c $lgp c]] \
         supply_1 chain_p sae_n_1 ck_p supply_2 trip_p sae_n_2
     set spacer [expr {$lgp + 0.31 - $lgn}]
     set x_stack [expr {$chain_p - $lgn/2.0 - 0.34 - $ldn - 0.3}]
@@ -335,7 +338,7 @@ proc draw_sae {top rail_y} {
         sae_n_drive drive_gate ground chain - ck - trip sae_n
 
     # pull-up supplies to the rail above
-    for {set k 2} {$k < [llength $driver]} {incr k 4} { stub [lindex $driver $k] $yd $rail_y }
+    for {set k 0} {$k < [llength $driver] - 1} {incr k 4} { stub [lindex $driver $k] $yd $rail_y }
     foreach x [list $supply_1 $supply_2] { stub $x $yg $rail_y }
 
     # the driver's gates joined under the pull-ups, sae_n on the pull-down's gate
@@ -361,12 +364,13 @@ proc draw_sae {top rail_y} {
     hwire metal1 $y_sae_n $drive_gate $sae_n_2 0.07
 
     # sae: the pull-ups' drains down the side to the pull-down's
-    set first [lindex $driver 0]
-    set last [lindex $driver [expr {4*($drive_p_fingers/2)}]]
-    mcon $first $yd
-    mcon $last $yd
-    hwire metal1 $yd $first $last 0.07
-    set x_sae [expr {$last}]
+    set drains {}
+    for {set k 2} {$k < [llength $driver]} {incr k 4} {
+        lappend drains [lindex $driver $k]
+        mcon [lindex $driver $k] $yd
+    }
+    hwire metal1 $yd [lindex $drains 0] [lindex $drains end] 0.07
+    set x_sae [lindex $drains 0]
     vwire metal1 $x_sae $yd $yn 0.07
     hwire metal1 $yn $x_sae $sae_n_drive 0.07
     mcon $sae_n_drive $yn
@@ -382,7 +386,7 @@ proc draw_sae {top rail_y} {
 
     # ck contacted above its pull-up, between the supply stubs
     set p_top [expr {$yg + $wgp/2.0}]
-    set y_ck [expr {$p_top + 0.55}]
+    set y_ck [expr {$p_top + 0.52}]
     set x_ck [expr {($supply_1 + $supply_2)/2.0 + 0.05}]
     rect poly [expr {$ck_p - $lgp/2.0}] $p_top [expr {$ck_p + $lgp/2.0}] $y_ck
     hwire poly $y_ck $x_ck $ck_p 0.075
