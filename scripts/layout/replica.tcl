@@ -134,14 +134,15 @@ proc draw_replica_column {} {
 
 # DATA LINE AND WORD LINE LOADS
 # One strip on vss: the data line load's long gate, then the word line load
-# in fingers no wider than it, sharing the contact between them. The strip
+# in one finger, or in two where it is wider than the data line load, sharing
+# the contact between them. The strip
 # sits just under the column's mux gates, and its contacts reach the vss
 # tracks along one strap in metal 1.
 proc draw_loads {top} {
     global data_load gate_load rdl_x rwl_x width
     lassign $data_load wc lc
     lassign $gate_load wg lg
-    set fingers [expr {int(ceil($wg/$wc - 1e-6))}]
+    set fingers [expr {$wg > $wc + 1e-6 ? 2 : 1}]
     set wf [expr {$wg/$fingers}]
     set items {c}
     for {set k 0} {$k < $fingers} {incr k} { lappend items $lg c }
@@ -154,7 +155,7 @@ proc draw_loads {top} {
     via1 $width $y
 
     # data line load's gate to rdl at its left end
-    set y_pc [expr {$y - $wc/2.0 - 0.29}]
+    set y_pc [expr {$y - max($wc, $wf)/2.0 - 0.29}]
     set gate [lindex $centres 1]
     set x_pc [expr {$gate - $lc/2.0 + 0.2}]
     vwire poly $x_pc [expr {$y - $wc/2.0}] $y_pc 0.075
