@@ -29,16 +29,35 @@ xcell15 rbl rblb vss vdd vss bitcell
 
 * PRECHARGE AND DATA LINE LOAD
 * Block 0's mux, always on, puts a data line on the replica line as on a read
-* bitline. One MOS capacitor stands for everything else on that data line:
-* the amplifier's input gate (4/0.3), the write driver's enable drain
-* (2/0.15), bit 7's wire in block 0 and to block 1 (2.8/1) and the two
-* drains of block 1's mux. It was sized against those at tt by ngspice, as
-* the charge taken while rdl falls from 1.8 V, divided by the swing:
+* bitline. xdata_load stands for everything else on that data line: the
+* amplifier's input gate (4/0.3), the write driver's enable drain (2/0.15),
+* bit 7's wire in block 0 and to block 1 (2.8/1) and the two drains of
+* block 1's mux, held off. Its length was set by ngspice at tt (kit models
+* only) from the charge each side takes as it falls from 1.8 V:
 *   to 1.5 V   old 36.01 fF   xdata_load 35.98 fF
 *   to 0.9 V   old 35.55 fF   xdata_load 35.49 fF
-* Deck: the old devices on one ramped source and xdata_load on another,
-* vold old 0 pwl(0 1.8 1u 0.5), tran 2n 1u, q = integ(-i(vold)) read where
-* v(old) crosses 1.5 and 0.9 V, the same for the new device.
+* The deck:
+*   .lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+*   .include spice/colmux.spice
+*   vdd vdd 0 1.8
+*   vold old 0 pwl(0 1.8 1u 0.5)
+*   vnew new 0 pwl(0 1.8 1u 0.5)
+*   xmux_far vdd vdd old dlb_far 0 vdd vdd 0 colmux
+*   xinput_load 0 old 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.58 pd=8.29 ps=8.29
+*   xdriver_load old 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=4.29
+*   xwire_load 0 old 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+*   xcap 0 new 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2.26 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   .control
+*   set num_threads=1
+*   tran 2n 1u
+*   let q_old = integ(-i(vold))
+*   let q_new = integ(-i(vnew))
+*   meas tran q15o find q_old when v(old)=1.5
+*   meas tran q15n find q_new when v(new)=1.5
+*   meas tran q09o find q_old when v(old)=0.9
+*   meas tran q09n find q_new when v(new)=0.9
+*   print q15o/0.3 q15n/0.3 q09o/0.9 q09n/0.9
+*   .endc
 xprecharge rbl rblb pre_n vdd precharge
 xmux rbl rblb rdl rdlb vdd vss vdd vss colmux
 xdata_load vss rdl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.26 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one device for the amplifier's gate, the write driver's drain, the wire and the other block's mux
