@@ -135,9 +135,8 @@ proc draw_replica_column {} {
 # DATA LINE AND WORD LINE LOADS
 # One strip on vss: the data line load's long gate, then the word line load
 # in one finger, or in two where it is wider than the data line load, sharing
-# the contact between them. The strip
-# sits just under the column's mux gates, and its contacts reach the vss
-# tracks along one strap in metal 1.
+# the contact between them. The strip sits just under the column's mux gates,
+# and its contacts reach the vss tracks along one strap in metal 1.
 proc draw_loads {top} {
     global data_load gate_load rdl_x rwl_x width
     lassign $data_load wc lc
@@ -284,6 +283,7 @@ proc draw_word_driver {top} {
     return [list $p_top [expr {$yp - max($wip, $wpa)/2.0}]]
 }
 
+# p-channel detector, its gate joined to the n-channel one's above
 proc draw_detector_p {top gate_n bottom_n} {
     global detect_p rbl_x trip_x
     lassign $detect_p w l
@@ -304,10 +304,10 @@ proc draw_detector_p {top gate_n bottom_n} {
 
 # SAE GATE AND DRIVER
 # The p-channel side lies on top: the driver's pull-ups, then the three
-# pull-ups on chain_ok, ck and trip on the same diffusion, sharing a supply
-# contact with the driver and bottom-aligned with it, gates in line with the n-channel stack
-# below them, whose ground the driver's pull-down shares. trip and chain_ok
-# are contacted under the stack and ck above its pull-up.
+# pull-ups on chain_ok, ck and trip, which share a supply contact with the
+# driver and line up with its bottom edge. Their gates run on in line with the
+# n-channel stack below, whose ground the driver's pull-down shares. trip and
+# chain_ok are contacted under the stack and ck above its pull-up.
 proc draw_sae {top rail_y} {
     global gate_p gate_n drive_p drive_p_fingers drive_n trip_x
     lassign $drive_p wdp ldp
@@ -411,7 +411,7 @@ proc draw_sae {top rail_y} {
         }
     }
     set ::sae_p_bottom $p_bottom
-    return [expr {$y_input - 0.165}]
+    return $y_input
 }
 
 # REPLICA
@@ -429,11 +429,11 @@ proc draw_replica {} {
     lassign [draw_detector_p $p_top $detect_gate $detect_bottom_n] detect_bottom y_rbl_p
     set vdd_y [expr {min($p_bottom, $detect_bottom) - 0.48}]
     foreach {x y} $::supply_stubs { stub $x $y $vdd_y }
-    set bottom [draw_sae [expr {$vdd_y - 0.48}] $vdd_y]
+    set y_input [draw_sae [expr {$vdd_y - 0.48}] $vdd_y]
     vdd_rail $vdd_y {1.4}
     rect nwell -0.1 [expr {$::sae_p_bottom - 0.18}] [expr {$width + 0.15}] [expr {$p_top + 0.3}]
 
-    set bottom [expr {$bottom + 0.165 - 0.1}]
+    set bottom [expr {$y_input - 0.1}]
     foreach x [list 0 $width] {
         rect metal2 [expr {$x-0.13}] $bottom [expr {$x+0.13}] $top_tap_y
     }
