@@ -85,10 +85,22 @@ build/gds/column.gds build/gds/block1.gds &: scripts/layout/block1.tcl scripts/l
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/block1.log 2>&1 || { tail -20 build/gds/block1.log; exit 1; }
 	@test -s build/gds/column.gds && test -s build/gds/block1.gds
 
-layout: build/gds/colslice.gds build/gds/block0.gds build/gds/column.gds build/gds/block1.gds
+# the replica column, drawn at the same pitch
+build/gds/replica.gds: scripts/layout/replica.tcl scripts/layout/column.tcl \
+		scripts/layout/bitcell.tcl scripts/layout/common.tcl
+	@mkdir -p build/gds
+	@rm -f build/gds/replica.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/replica.log 2>&1 || { tail -20 build/gds/replica.log; exit 1; }
+	@test -s build/gds/replica.gds
+
+layout: build/gds/colslice.gds build/gds/block0.gds build/gds/column.gds build/gds/block1.gds \
+	build/gds/replica.gds
 
 # The slice's picture for the datasheet, committed
 doc/colslice.png: build/gds/colslice.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
+
+doc/replica.png: build/gds/replica.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ 1800
 
 # The datasheet's plots, each from its own run. gnuplot is installed here if missing.
@@ -117,7 +129,7 @@ doc/access_corners.png: scripts/plot_access.tcl | gnuplot
 	tclsh scripts/plot_access.tcl build/signoff/drusram $@ \
 	    "read access at each corner, both blocks extracted"
 
-plot: doc/colslice.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png \
+plot: doc/colslice.png doc/replica.png doc/read_ss_cold.png doc/butterfly_nfast_hot.png doc/offset_histogram.png \
 	doc/access_corners.png
 
 # GENERATED NETLISTS
