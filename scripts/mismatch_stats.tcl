@@ -1,4 +1,4 @@
-# Usage: tclsh mismatch_stats.tcl ?-min_4sigma V? ?-max_sigma V? RUN BENCH CORNER FIGURE COUNT
+# Usage: tclsh mismatch_stats.tcl ?-min_4sigma V? ?-max_sigma V? ?-min_sample V? ?-max_sample V? RUN BENCH CORNER FIGURE COUNT
 # RUN is the --out folder of a signoff sim with --samples COUNT.
 
 # Each sample of a mismatch run keeps its ngspice log in RUN/spec/BENCH/CORNER_sample_N/.
@@ -132,10 +132,25 @@ proc sample_statistics {samples} {
     if {$sigma == 0.0} {
         error "all $count samples read [lindex $smallest 1], so no mismatch was drawn"
     }
-    return [dict create count $count mean $mean sigma $sigma \
+    return [dict create samples $samples count $count mean $mean sigma $sigma \
         sigma_upper [sigma_upper_95 $sigma $count] \
         smallest $smallest largest $largest largest_abs $largest_abs \
         mean_minus_4sigma [expr {$mean - 4.0 * $sigma}]]
+}
+
+# Numbers of the samples that lie strictly below or above a bound.
+proc samples_beyond {samples side bound} {
+    if {$side ni {below above}} {
+        error "side '$side' is neither below nor above"
+    }
+    set numbers {}
+    foreach sample $samples {
+        lassign $sample number value
+        if {($side eq "below" && $value < $bound) || ($side eq "above" && $value > $bound)} {
+            lappend numbers $number
+        }
+    }
+    return $numbers
 }
 
 proc format_report {stats} {
@@ -156,12 +171,12 @@ proc format_report {stats} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: mismatch_stats.tcl ?-min_4sigma V? ?-max_sigma V? RUN BENCH CORNER FIGURE COUNT"
+    set usage "usage: mismatch_stats.tcl ?-min_4sigma V? ?-max_sigma V? ?-min_sample V? ?-max_sample V? RUN BENCH CORNER FIGURE COUNT"
     set criteria {}
     while {[string match -* [lindex $argv 0]]} {
         set option [lindex $argv 0]
         set bound [lindex $argv 1]
-        if {$option ni {-min_4sigma -max_sigma} || ![string is double -strict $bound]} {
+        if {$option ni {-min_4sigma -max_sigma -min_sample -max_sample} || ![string is double -strict $bound]} {
             puts stderr $usage
             exit 2
         }
@@ -209,6 +224,26 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts "criterion sigma <= $bound: met"
         } else {
             puts "criterion sigma <= $bound: NOT MET"
+            set status 1
+        }
+    }
+    if {[dict exists $criteria -min_sample]} {
+        set bound [dict get $criteria -min_sample]
+        set below [samples_beyond [dict get $stats samples] below $bound]
+        if {[llength $below] == 0} {
+            puts "criterion every sample >= $bound: met"
+        } else {
+            puts "criterion every sample >= $bound: NOT MET, [llength $below] below (samples [join $below {, }])"
+            set status 1
+        }
+    }
+    if {[dict exists $criteria -max_sample]} {
+        set bound [dict get $criteria -max_sample]
+        set above [samples_beyond [dict get $stats samples] above $bound]
+        if {[llength $above] == 0} {
+            puts "criterion every sample <= $bound: met"
+        } else {
+            puts "criterion every sample <= $bound: NOT MET, [llength $above] above (samples [join $above {, }])"
             set status 1
         }
     }

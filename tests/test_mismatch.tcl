@@ -173,3 +173,45 @@ case mismatch_script_bad_inputs {
     expect_equal $code 2 "exit code, unreadable bound"
     file delete -force $run
 }
+
+# EVERY SAMPLE WITHIN A BAND
+case mismatch_samples_beyond_known_answer {
+    set samples {{1 4} {2 9} {3 2} {4 5} {5 4} {6 7} {7 4} {8 5}}
+    expect_equal [samples_beyond $samples below 4] {3} "below 4, a bound sample is inside"
+    expect_equal [samples_beyond $samples below 5] {1 3 5 7} "below 5"
+    expect_equal [samples_beyond $samples above 5] {2 6} "above 5"
+    expect_equal [samples_beyond $samples above 9] {} "above the largest"
+    expect_equal [samples_beyond [lreverse $samples] below 5] {7 5 3 1} "below 5, reversed"
+    expect_equal [samples_beyond [lreverse $samples] above 5] {6 2} "above 5, reversed"
+    expect_error {samples_beyond $samples under 5} "*neither below nor above*" "unknown side"
+}
+
+case mismatch_script_sample_band {
+    set run [fake_values band $known_values]
+    lassign [run_script $stats_script -min_sample 2 -max_sample 9 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 0 "exit code, every sample within 2 to 9"
+    foreach pattern {{^criterion every sample >= 2: met$} {^criterion every sample <= 9: met$}} {
+        if {![regexp -line $pattern $output]} {
+            error "no '$pattern' in: $output"
+        }
+    }
+    lassign [run_script $stats_script -min_sample 4.5 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 1 "exit code, four samples below 4.5"
+    if {![regexp -line {^criterion every sample >= 4.5: NOT MET, 4 below \(samples 1, 3, 5, 7\)$} $output]} {
+        error "samples below 4.5 not named: $output"
+    }
+    lassign [run_script $stats_script -max_sample 6 $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 1 "exit code, two samples above 6"
+    if {![regexp -line {^criterion every sample <= 6: NOT MET, 2 above \(samples 2, 6\)$} $output]} {
+        error "samples above 6 not named: $output"
+    }
+    lassign [run_script $stats_script -max_sample six $run snm nfast_hot read_snm_mv 8] code output
+    expect_equal $code 2 "exit code, unreadable band"
+    file delete -force $run
+    set run [fake_run band_missing {1 "read_snm_mv = 200" 2 "replica: sae did not rise in the read of 1"}]
+    lassign [run_script $stats_script -min_sample 150 $run snm nfast_hot read_snm_mv 2] code output
+    if {$code == 0 || [string match "*criterion*" $output]} {
+        error "a sample without a figure gave: $output"
+    }
+    file delete -force $run
+}
