@@ -15,7 +15,7 @@ STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.
 	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
-	layout plot gnuplot snm-mismatch offset-mismatch slice-offset-mismatch standby-breakdown crossings \
+	layout plot gnuplot snm-mismatch offset-mismatch slice-offset-mismatch replica-mismatch standby-breakdown crossings \
 	setup-hold setup-ss_cold hold-ss_cold hold-ff_hot clock-phases flow regfile clean
 
 all: ctrl stimuli layout
@@ -191,6 +191,19 @@ offset-mismatch: ctrl stimuli layout
 slice-offset-mismatch: layout
 	signoff sim signoff/colslice.toml slice_offset_mismatch --corner tt --samples 300 -j $(JOBS) --out build/mismatch/slice_offset
 	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/slice_offset slice_offset_mismatch tt offset_mv 300
+
+# The replica path at the corners of the weakest and the strongest cell, 30
+# samples each, every sample's split at sae within 150 to 600 mV. It runs on the
+# schematic while the replica column is not drawn.
+REPLICA_OUT ?= build/mismatch/replica
+REPLICA_VIEW ?= --schematic
+REPLICA_CORNERS := ss_cold ff_hot
+
+replica-mismatch-%: layout
+	signoff sim signoff/colslice.toml replica --corner $* --samples 30 $(REPLICA_VIEW) -j $(JOBS) --out $(REPLICA_OUT)/$*
+	tclsh scripts/mismatch_stats.tcl -min_sample 150 -max_sample 600 $(REPLICA_OUT)/$* replica $* split_mv 30
+
+replica-mismatch: $(addprefix replica-mismatch-,$(REPLICA_CORNERS))
 
 # STANDBY BREAKDOWN
 # The macro's schematic down to its leaf cells with a supply for each group, at
