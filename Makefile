@@ -193,10 +193,10 @@ slice-offset-mismatch: layout
 	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/slice_offset slice_offset_mismatch tt offset_mv 300
 
 # The replica path at the corners of the weakest and the strongest cell, 30
-# samples each, every sample's split at sae within 150 to 600 mV. It runs on the
-# schematic while the replica column is not drawn.
+# samples each, every sample's split at sae within 150 to 600 mV. Until the
+# replica column is drawn it runs on its schematic beside block0's extraction.
 REPLICA_OUT ?= build/mismatch/replica
-REPLICA_VIEW ?= --schematic
+REPLICA_VIEW ?=
 REPLICA_CORNERS := ss_cold ff_hot
 
 replica-mismatch-%: layout
