@@ -185,7 +185,8 @@ xload7 dout7 vss vss vdd vdd load7 sky130_fd_sc_hd__buf_2
 cdout7 dout7 vss {5f*wire}
 
 .save v(vdd) v(wl15) v(sae) v(xreplica.trip) v(dl7) v(dlb7) v(dout7) v(dl0) v(dlb0) v(dout0)
-.tran 10p 60.5n
+* 20 ps steps gave the 10 ps figures within 2.2 mV and 0.5 ps at tt, nfast_hot and nslow_cold
+.tran 20p 60.5n
 
 .control
 set num_threads=1

@@ -2,11 +2,11 @@
 
 * The replica line falls k times as fast as a read bitline of the same
 * capacitance, so the detector trips once a real bitline has moved about
-* (vdd - V_M) / k. k = 4 here.
+* (vdd - V_M) / k. k = 7 here.
 
 * REPLICA WORD LINE
 xword vdd rsel rwl vdd vss wl_driver
-xgate_load vss rwl vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ the 16 - 2k access gates that the replica cells leave, as one
+xgate_load vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the 16 - 2k access gates that the replica cells leave, as one
 
 * CELLS
 * Replica cells at the far end of the line, the others off
@@ -14,9 +14,9 @@ xcell0 rbl rblb rwl vdd vss replica_cell
 xcell1 rbl rblb rwl vdd vss replica_cell
 xcell2 rbl rblb rwl vdd vss replica_cell
 xcell3 rbl rblb rwl vdd vss replica_cell
-xcell4 rbl rblb vss vdd vss bitcell
-xcell5 rbl rblb vss vdd vss bitcell
-xcell6 rbl rblb vss vdd vss bitcell
+xcell4 rbl rblb rwl vdd vss replica_cell
+xcell5 rbl rblb rwl vdd vss replica_cell
+xcell6 rbl rblb rwl vdd vss replica_cell
 xcell7 rbl rblb vss vdd vss bitcell
 xcell8 rbl rblb vss vdd vss bitcell
 xcell9 rbl rblb vss vdd vss bitcell

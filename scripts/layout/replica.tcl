@@ -5,7 +5,7 @@ source $layout_dir/column.tcl
 
 # SIZES
 # Widths and lengths of spice/replica.spice. A device drawn in fingers is split evenly.
-set replica_cells 4
+set replica_cells 7
 set gate_load [list [expr {(16 - 2*$replica_cells)*0.42}] 0.15];  # the access gates that the replica cells leave
 set detect_p {1.0 0.2}
 set detect_n {0.42 0.15}
