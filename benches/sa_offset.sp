@@ -109,16 +109,21 @@ save v(vdd) v(dout) v(dl) v(dlb) v(sae) v(xamplifier.latch_left) v(xamplifier.la
 * that never resolved cannot pass for a decision. The bracket is kept by these
 * decisions alone.
 * The first trial sits at the search's centre (0 after a 0; after a 1, the
-* middle of the first search's bracket). While one side is unknown, trials step
-* out from the centre to the other side by step, 4 step, 16 step and so on, up
-* to 1 V (step 16 mV after a 0, about one sigma, and 0.4 mV after a 1).
-* Once both sides are known, the latch's regeneration places the next trials.
-* A latch that starts d away from its balance resolves at t0 - tau ln(d), so
-* the two ends of the bracket, low and high, resolved at t_low and t_high, put
-* the offset at (low + rho high) / (1 + rho), rho = exp((t_high - t_low) / tau).
+* middle of the first search's bracket). A latch that starts d away from its
+* balance resolves at t0 - tau ln(d), and the trials use it. While one side is
+* unknown after a 0, the next trial goes past the offset that this law puts:
+* after one trial, 1.25 times the distance that its time gives (t0 = 6.167 ns
+* fitted four samples at tt within 6 ps) plus 0.5 mV; after two on one side,
+* the point where both fit the law, passed by a quarter of the step and
+* 0.5 mV. A guess that points back or jumps more than 256 mV, and every step
+* after a 1, falls back to steps from the centre of step, 4 step, 16 step and
+* so on, up to 1 V (16 mV after a 0, about one sigma, and 0.4 mV after a 1).
+* Once both sides are known, the two ends of the bracket, low and high,
+* resolved at t_low and t_high, put the offset at (low + rho high) / (1 + rho),
+* rho = exp((t_high - t_low) / tau).
 * The next two trials straddle that estimate by 0.2 mV either side; if it was
 * wrong, the bracket has still shrunk and the estimate is made again from its
-* new ends. After three such rounds trials simply halve the bracket.
+* new ends. After six such rounds trials simply halve the bracket.
 * tau = 55 ps: the time to resolve moved by about 0.12 ns for each factor of
 * e^2 in d, from 0.1 mV to 70 mV either side of the offset, in a sweep of this
 * deck at tt (sample 1). A wrong tau only costs trials, never the bracket.
@@ -247,15 +252,18 @@ foreach preset 0 1
         break
       end
       let span = $high - $low
+      let inside = 0
       if $pending = 1
+        if straddle_upper > $low & straddle_upper < $high
+          let inside = 1
+        end
+      end
+      set pending = 0
+      if inside = 1
         * the other side of the straddle, while it is still inside the bracket
         let next = straddle_upper
-        set pending = 0
-        if next <= $low | next >= $high
-          let next = ($low + $high)/2
-        end
       else
-        if rounds < 3 & $low_time > 0 & $high_time > 0
+        if rounds < 6 & $low_time > 0 & $high_time > 0
           let rho = exp(($high_time - $low_time)/tau)
           let estimate = ($low + rho*$high)/(1 + rho)
           if estimate < $low + 0.05*span

@@ -340,14 +340,16 @@ errors everywhere. The findings, and what the dense array does about them:
        lines float through the mux from a precharged bitline and presets both signs. The
        extracted slice's offset runs over 300 samples as a make target.
      - slice_offset on the extracted slice (1.68 mV after a 0 and after a 1), the row
-       ``sa_offset`` (16.9 mV, missed and pending), and ``make slice-offset-mismatch`` (sigma
-       14.02 mV over 300 samples, 95% upper bound 15.04 mV, missed).
+       ``sa_offset`` (16.99 mV, missed and pending; 19.52 mV over 300 samples with
+       ``make offset-mismatch``), and ``make slice-offset-mismatch`` (sigma 14.02 mV over 300
+       samples, 95% upper bound 15.04 mV, missed).
 
 Dense array, replica timing and margin mode
 -------------------------------------------
 
 A further reviewer read the plan for the dense array and the replica timing against the
-specification and the locked limits. F1, F2 and F5 concern the replica, which is not built yet.
+specification and the locked limits. F1, F2 and F5 concern the replica. The replica column is
+drawn and checked alone; the control that would feed it (F1) is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +372,9 @@ specification and the locked limits. F1, F2 and F5 concern the replica, which is
      - A replica with one cell fewer would move no row.
      - serious
      - The replica's planted case is a detector on a replica line that never falls.
-     - The replica stage.
+     - The fault ``replica_stuck`` in ``signoff/colslice.toml``, patched into the schematic and
+       the layout script alike so that LVS passes; the replica bench then prints no split at
+       any corner, and signoff reports it caught (``.ci/run`` of commit 9a85cc5).
    * - F3
      - In a thin cell sized for the SNM budget alone, swapping the access and pull-down widths
        changes nothing.
@@ -386,10 +390,14 @@ specification and the locked limits. F1, F2 and F5 concern the replica, which is
      - A 20-cycle march with both blocks extracted is timed before block 1 goes into every
        bench, and -j and the march's minutes are set from it.
      - ``doc/failures.md`` under run time (98 s of transient CPU for 1,998 points, 3.04 GB
-       peak), and the CI times in the README.
+       peak), and the CI times in the README (31.3 minutes and 173.2 core-minutes for commit
+       9a85cc5, with the replica column in ``signoff/colslice.toml``).
    * - F5
      - The split budget left out the delay after the replica's detector.
      - serious
      - The split is budgeted with the path after the detector, and the sae gate and driver are
        drawn in the replica.
-     - The replica stage.
+     - The row ``replica_split`` on the extracted replica beside block 0's extraction, which
+       measures the split at sae with that path: 404 to 586 mV at bit 7 over five corners with
+       the trip to sae taking 0.16 to 0.32 ns (``.ci/run`` of commit 9a85cc5). Bit 0 reaches
+       815 mV, over the plan's 600 mV (``replica_timing`` in ``signoff/pending``).

@@ -183,6 +183,7 @@ rules), LVS against its schematic and extraction in that run.
 | block0 (eight slices) | 2,219 um2 | |
 | block1 (eight columns) | 867.78 um2 | |
 | block0 and block1 | 3,086.8 um2 | 4,000 um2 |
+| replica column (`.ci/run` of commit 9a85cc5) | 168.89 um2 | 150 um2, missed |
 
 Against the specification's alternative, a 32x8 register file of sky130_fd_sc_hd flip-flops
 placed and routed by the same stock flow (`make regfile`, 2026-12-25), the macro's parts come
@@ -207,6 +208,45 @@ figures from the run above.
 |---|---|---|---|---|---|
 | slice_write, limit 1.5 ns | 0.204 ns | 0.328 ns | 0.155 ns | 0.235 ns | 0.278 ns |
 | column_write, limit 1.5 ns | 0.180 ns | 0.288 ns | 0.135 ns | 0.205 ns | 0.248 ns |
+
+### Replica column
+
+The replica column (spice/replica.spice, scripts/layout/replica.tcl) is drawn to sit between
+block 0's word line drivers and block 0. It holds 16 cells at the array's pitch, of which seven
+are replica cells (a bitcell with qb strapped to vdd) on a replica word line and nine are off,
+its own precharge, block 0's mux held on into a data line load (one MOS capacitor equal to the
+amplifier's input gate, the write driver's drain, the wire between the blocks and block 1's
+mux), a copy of wl_driver driven from rsel, a detector inverter, a keeper that holds the
+replica line low until precharge, and a NAND3 of trip, ck and chain_ok with the sae driver for
+the eight amplifiers. It is checked alone in signoff/colslice.toml: DRC, LVS, extraction, and
+the row replica_split, whose bench puts the extracted replica beside block 0's extraction, with
+one row written and read in every bit and the split measured at bit 7, the heaviest data line.
+The macro's netlist does not use it yet, since ctrl_edges has no replica select or margin pin,
+so the macro's sae still comes from the kit delay chain.
+
+Figures from the `.ci/run` of commit 9a85cc5 (extracted replica and block 0; limit 100 mV,
+plan's window 150 to 600 mV, plan's word line to sae 0.4 ns):
+
+| corner | split at bit 7 | split at bit 0 | word line to sae | word line to trip | trip to sae |
+|---|---|---|---|---|---|
+| tt | 539 mV | 726 mV | 0.350 ns | 0.141 ns | 0.209 ns |
+| ss_cold | 477 mV | 667 mV | 0.552 ns | 0.236 ns | 0.316 ns |
+| ff_hot | 536 mV | 708 mV | 0.237 ns | 0.082 ns | 0.155 ns |
+| nfast_hot | 586 mV | 815 mV | 0.447 ns | 0.178 ns | 0.270 ns |
+| nslow_cold | 404 mV | 523 mV | 0.443 ns | 0.187 ns | 0.257 ns |
+
+The row is met at every corner, and bit 7 stays within the plan's window, but bit 0 passes
+600 mV and word line to sae passes 0.4 ns at ss_cold, nfast_hot and nslow_cold. The path from
+the trip to sae sets most of the split, so more replica cells gain little (k = 4, 6 and 7 gave
+499 to 726, 419 to 614 and 404 to 586 mV at bit 7). The replica takes 168.89 um2 against its
+150 um2 budget. Both misses are on the pending list. The planted fault replica_stuck wires the
+detector to the complement line in the schematic and the layout alike, so LVS passes and the
+bench gets no split at any corner, which signoff reports as caught. The crossings and a
+mismatch run of the drawn replica path have not been run. On the replica's schematic beside
+block 0's extraction with four replica cells, 30 samples at ss_cold and at ff_hot gave 210 to
+373 mV (`make replica-mismatch`), which no longer describes the drawn column.
+
+![replica layout](doc/replica.png)
 
 The drawn amplifier's offset with no mismatch comes from the bench slice_offset of
 signoff/colslice.toml, which no row reads: muxes off, word lines low, and dl and dlb driven
@@ -259,9 +299,9 @@ source in scripts/wires.tcl.
 
 The timing bench and each block's shortest bench were run once at each crossing that the
 corner ranges allow, with `make crossings` on 2026-12-25, both blocks extracted: the timing and
-block benches on the circuit of commit 4b6edab, and sa_offset on commit e9a9cc4, whose offset
-deck gives the same figure as the present one (17.225 against 17.226 mV at tt) with a longer
-search. Each figure comes from its run's spec/values.csv, and sa_offset is the sigma of the
+block benches on the circuit of commit 4b6edab, and sa_offset on commit e9a9cc4, with an earlier form of the
+offset deck that bisected with a longer timeline (17.23 mV at tt there, 16.99 mV at tt with the
+present deck in the `.ci/run` of commit 0bf1844); the crossings' offsets were not run again. Each figure comes from its run's spec/values.csv, and sa_offset is the sigma of the
 row's 30 samples at the crossing. The bitcell bench carries no wire load, so signoff refuses it
 at the two wire crossings.
 
@@ -432,8 +472,9 @@ make check
 `.ci/run` installs what it uses, runs `make check` with an empty HOME and prints its wall and
 CPU time. The aim is 30 minutes on 8 cores and 180 core-minutes (user and system), so that a
 2-core machine still finishes within its 120-minute limit. It gives the macro's configuration
-every core of the machine, kept within memory at about 3 GB a whole-macro run (7 on this
-machine), and runs the drawn slice's configuration beside it on one core. Every make target sets
+every core of the machine, kept within memory at 2.5 GB a whole-macro run (a 20-cycle march
+with both blocks extracted peaked at 2.39 GB on 2026-12-26; 8 jobs on this machine, 7 before
+commit CI_COMMIT), and runs the drawn blocks' configuration beside it on one core. Every make target sets
 GLIBC_TUNABLES=glibc.malloc.hugetlb=1 for the simulators it starts; a `signoff` command started
 directly runs the same decks without it, more slowly, to the same figures.
 
@@ -452,6 +493,8 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 38e83b7 | 8 cores, 23 GB | 22.2 min | 129.0 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
 | 114020b | 8 cores, 23 GB | 59.4 min | 176.6 core-min | dense array, both blocks extracted; clean clone, a 300-sample slice run (2 cores) and a plot run sharing the machine; drusram SIGNOFF FAIL only because the small_pair fault had no passing row to turn (now on the pending list), colslice SIGNOFF OPEN, tests 96 passed |
 | d4280ba | 8 cores, 23 GB | 55.3 min | 185.5 core-min | dense array, both blocks extracted; clean clone, a plot run and a slice run sharing the machine for its first minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 96 passed |
+| 0bf1844 | 8 cores, 23 GB | 34.1 min | 158.2 core-min | offset deck with the faster search; clean clone, a helper's simulations and two timing runs sharing the machine for its last minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 105 passed |
+| 9a85cc5 | 8 cores, 23 GB | 31.3 min | 173.2 core-min | the drawn replica column in colslice with its bench and fault; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 107 passed |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which

@@ -161,8 +161,12 @@ The amplifier's offset is found by a search on the sa_offset bench, which loads 
 array: dl and dlb are precharged and float through the selected mux from a precharged bitline,
 with the other block's mux, the idle write driver and the other seven amplifiers on sae. The
 search runs after a read of 0 and after a read of 1, and the figure is the worse of the two.
-Over the specification's 30 fixed-seed samples at tt the schematic amplifier gives a sigma of
-16.9 mV (`.ci/run` of the Runs table), against a limit of 12 mV, so the row is not met. The
+The amplifier's decisions alone keep the bracket, which closes to 0.5 mV of split measured on
+the lines; the latch's time to resolve only places the next trials, about six a sample. Over
+the specification's 30 fixed-seed samples at tt the schematic amplifier gives a sigma of
+16.99 mV (`.ci/run` of commit 0bf1844; 16.9 mV on the earlier bisection), against a limit of
+12 mV, so the row is not met. `make offset-mismatch`, 300 samples of the same deck on commit
+fb6daa9, gives a mean of 6.70 mV and a sigma of 19.52 mV (95% upper bound 20.94 mV). The
 first release's 9.8 mV came from a bench that drove the lines through 1 kohm, which held back
 the amplifier's own kickback. Three changes tried on the schematic (a longer drain equaliser,
 0.42/1.0 and 0.42/2.0, and latch pfets of 4/0.15) gave 16.1, 15.2 and 15.8 mV. The row stays
@@ -175,9 +179,7 @@ sigma of 14.02 mV over 300 fixed-seed samples at tt (95% upper bound 15.04 mV,
 a 1 on the slice_offset bench, within the 2 mV and 0.5 mV budgets, since a pfet equalises the
 pair's drains while sae is low.
 
-The histogram below is that 300-sample run of the drawn slice. `make offset-mismatch`, the
-same count on the schematic amplifier with the row's deck, has not been run on the floating
-lines (about 2 core-hours); its last run was on the first release's bench.
+The histogram below is that 300-sample run of the drawn slice.
 
 ![offset histogram](offset_histogram.png)
 

@@ -348,3 +348,36 @@ one capacitor added or removed, which are not in the tree.
   most of its 6,468 time points. With a 50 ps maximum step, access at tt moved from 2.1127 to
   2.1736 ns, sae to dout by 12 to 15 ps and the split at ss_cold by 13 mV (`signoff sim ... timing --corner tt,ss_cold`,
   2026-12-26), so the datasheet's bench keeps 20 ps.
+
+## Replica column
+
+- **Schematic view overstated the split.** With `--schematic` the replica bench read 490 to
+  715 mV at bit 7, over 600 mV at tt, ff_hot and nfast_hot, because block 0's schematic holds
+  no wire (LVS refuses capacitors) while the replica's data line load stands for its wire.
+  Until the replica was drawn, the bench ran the replica's schematic beside block 0's
+  extraction (`layout = ""` on the replica cell), where k = 4 gave 261 to 322 mV over the five
+  corners and six crossings, and 30 mismatch samples at ss_cold and ff_hot stayed within 210
+  to 373 mV.
+- **Drawn replica slower than its schematic.** On the extracted replica the detector tripped
+  0.19 ns after the word line at tt against 0.04 ns on the schematic, and the split at bit 7
+  rose to 499 to 726 mV at k = 4. The drawing adds wire to the replica word line (10.7 fF,
+  a 38 um run in metal 2 from the driver under the column), the replica line (8.7 fF) and its
+  data line (2.5 fF); which of them costs most was not separated. More replica cells shorten
+  the trip: k = 6 gave 419 to 614 mV and k = 7 404 to 586 mV (`signoff sim
+  signoff/colslice.toml replica`, five corners), so k is 7. The path from the trip to sae
+  (0.15 to 0.32 ns) now sets most of the split, so a larger k gains little.
+- **Fault runs voided.** With the detector on a line that never falls, signoff voided each run
+  ("the measure sae_one found nothing, and other figures rest on it") instead of taking the
+  missing figure. The bench lists its sae and trip measures under may_fail, and its own checks
+  print no split when sae or the detector does not rise.
+- **Area.** The first drawing, with every load a device of its own and block 1's mux copy
+  drawn, took 219.15 um2 against 150 um2. One dummy gate device in place of eight, one MOS
+  capacitor for the amplifier's input, the write driver's drain, the wire and block 1's mux
+  (35.98 fF against 36.01 fF for the old loads, falling from 1.8 to 1.5 V at tt), and folded
+  pull-ups brought it to 168.89 um2. The column part alone is 116.84 um2.
+- **Layout rules met on the way.** The column drawing erased the n-well of block 1's mux copy
+  drawn before it (fixed by drawing the column first). Contact stubs from the rows above and
+  below met under the rails (a bar of local interconnect with fixed cuts under each rail). A
+  gate contact needs 0.235 um from p-diffusion, not 0.19 um (licon.9 with psdm.5a). A folded
+  word line inverter with rwl on the middle contact halved rwl's junction (rwl now on both
+  outer contacts).
