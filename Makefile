@@ -205,8 +205,8 @@ slice-offset-mismatch: layout
 	tclsh scripts/mismatch_stats.tcl -max_sigma 12 build/mismatch/slice_offset slice_offset_mismatch tt offset_mv 300
 
 # The replica path at the corners of the weakest and the strongest cell, 30
-# samples each, every sample's split at sae within 150 to 600 mV. Until the
-# replica column is drawn it runs on its schematic beside block0's extraction.
+# samples each, every sample's split at sae within 150 to 600 mV, on the drawn
+# replica's and block0's extractions.
 REPLICA_OUT ?= build/mismatch/replica
 REPLICA_VIEW ?=
 REPLICA_CORNERS := ss_cold ff_hot

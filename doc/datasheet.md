@@ -242,6 +242,39 @@ top-level routing, which the drawn macro will show.
 
 ![column slice](colslice.png)
 
+## Replica column
+
+The replica column is drawn and checked on its own, beside block 0's extraction. The macro does
+not use it yet: its sae still comes from the kit delay chain in ctrl_edges, which has no
+replica select or margin pin so far.
+
+Seven of its 16 cells are replica cells (qb strapped to vdd) on a replica word line driven by a
+wl_driver copy from rsel. The replica line carries block 0's mux, held on, into one MOS
+capacitor that stands for a data line with its amplifier gate, write driver drain, wire and
+block 1's mux. A detector inverter trips on the falling line, a keeper holds the line low until
+precharge, and a NAND3 of trip, ck and chain_ok drives the eight amplifiers' sae through a
+driver of 6 um. It takes 168.89 um2, over its 150 um2 budget.
+
+The bench replica writes and reads one row in all eight bits of block 0, fires sae from the
+extracted replica, and takes the split at bit 7's amplifier, whose data line is the heaviest,
+when sae crosses 50%. The figures are from the `.ci/run` of commit 9a85cc5 (extracted replica
+and block 0). The limit is 100 mV; the plan's window is 150 to 600 mV, and its budget for word
+line to sae is 0.4 ns.
+
+| corner | split, bit 7 | split, bit 0 | word line to sae | word line to trip | trip to sae |
+|---|---|---|---|---|---|
+| tt | 539 mV | 726 mV | 0.350 ns | 0.141 ns | 0.209 ns |
+| ss_cold | 477 mV | 667 mV | 0.552 ns | 0.236 ns | 0.316 ns |
+| ff_hot | 536 mV | 708 mV | 0.237 ns | 0.082 ns | 0.155 ns |
+| nfast_hot | 586 mV | 815 mV | 0.447 ns | 0.178 ns | 0.270 ns |
+| nslow_cold | 404 mV | 523 mV | 0.443 ns | 0.187 ns | 0.257 ns |
+
+The path from the trip to sae sets most of the split, so bit 0 and the word line to sae budget
+are missed at several corners. The crossings and a mismatch run of the drawn replica path have
+not been run.
+
+![replica column](replica.png)
+
 ## Behavioural model
 
 rtl/drusram_model.sv is a timed SystemVerilog model of the macro. drusram_model takes the pins,
@@ -321,6 +354,8 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 | run | what it gave |
 |---|---|
 | `.ci/run` of commit d4280ba, 2026-12-25, clean clone (the same figures as commit 114020b) | access, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, at every corner listed |
+| `.ci/run` of commit 9a85cc5, 2026-12-26, clean clone | the same figures as d4280ba, offset sigma over 30 samples with the faster search, the replica column's split, timing and area |
+| `make offset-mismatch` on commit fb6daa9 | the schematic amplifier's offset over 300 samples on the floating deck |
 | `signoff run signoff/colslice.toml` on the layout of commit c4d9af7 | areas, slice and column write, DRC and LVS of the drawn cells |
 | slice_offset on the extracted slice, commits f4134df and 46765dd | the drawn amplifier's offset with no mismatch |
 | `make slice-offset-mismatch` on the layout of commit c4d9af7 | the drawn amplifier's offset over 300 samples |
