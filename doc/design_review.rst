@@ -390,8 +390,9 @@ drawn and checked alone; the control that would feed it (F1) is not built yet.
      - A 20-cycle march with both blocks extracted is timed before block 1 goes into every
        bench, and -j and the march's minutes are set from it.
      - ``doc/failures.md`` under run time (98 s of transient CPU for 1,998 points, 3.04 GB
-       peak), and the CI times in the README (31.3 minutes and 173.2 core-minutes for commit
-       9a85cc5, with the replica column in ``signoff/colslice.toml``).
+       peak, and 2.39 GB measured again on 2026-12-26), and the CI times in the README (26.3
+       minutes and 175.3 core-minutes for commit e250ce0, with the replica column in
+       ``signoff/colslice.toml``).
    * - F5
      - The split budget left out the delay after the replica's detector.
      - serious

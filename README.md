@@ -443,9 +443,10 @@ slice_write and the layout fault passed. signoff/pending holds only that stretch
 breakdown (the eight sense amplifiers draw about 1.49 uA of it at ff_hot).
 
 Those verdicts belong to the first release, with its 29.4 um2 cell and block 1 on the
-schematic. The dense array has not been run with `--release`: the offset row misses its limit
-on the bench that loads the amplifier as in the array, and the replica column is not built, so
-both configurations end SIGNOFF OPEN on the rows of signoff/pending.
+schematic. The dense array has not been run with `--release`. drusram misses the offset row on
+the bench that loads the amplifier as in the array, so it ends SIGNOFF OPEN on the rows of
+signoff/pending. colslice, now with the replica column, ends SIGNOFF PASS in CI (`.ci/run` of
+commit e250ce0).
 
 ## Running it
 
@@ -496,16 +497,21 @@ directly runs the same decks without it, more slowly, to the same figures.
 | d4280ba | 8 cores, 23 GB | 55.3 min | 185.5 core-min | dense array, both blocks extracted; clean clone, a plot run and a slice run sharing the machine for its first minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 96 passed |
 | 0bf1844 | 8 cores, 23 GB | 34.1 min | 158.2 core-min | offset deck with the faster search; clean clone, a helper's simulations and two timing runs sharing the machine for its last minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 105 passed |
 | 9a85cc5 | 8 cores, 23 GB | 31.3 min | 173.2 core-min | the drawn replica column in colslice with its bench and fault; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 107 passed |
+| e250ce0 | 8 cores, 23 GB | 26.3 min | 175.3 core-min | eight signoff jobs at 2.5 GB each; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
-move no result. The dense array misses it (55.3 minutes and 185.5 core-minutes for commit d4280ba), and
-signoff/pending carries the row ci_budget. Block
-1's extraction did not make the march slower (Design failures, Run time), but the offset row's
-deck, which loads the amplifier as in the array, costs about 25 core-minutes for its 30
-samples, and signoff runs the small_pair fault's 30 samples again on one core after everything
-else, which alone adds about 30 minutes of wall time. No corner, row or step was dropped. A
-2-core machine has not been tried.
+move no result. The dense array first missed it (55.3 minutes and 185.5 core-minutes for commit
+d4280ba): the offset row's deck, which loads the amplifier as in the array, cost about 25
+core-minutes for its 30 samples, and signoff ran the small_pair fault's 30 samples again after
+everything else. The deck now alters its sources between trials instead of reading the circuit
+again, and places its trials by the latch's time to resolve (Design failures, Run time), which
+brought a sample from about 57 s to about 12 s of CPU. With eight signoff jobs, now that a
+whole-macro run is known to peak at 2.39 GB, the clean-clone run of commit e250ce0 took 26.3
+minutes and 175.3 core-minutes with the replica column, its bench and its fault in
+signoff/colslice.toml. The five marches (20 to 23 minutes each, eight runs and the drawn blocks'
+configuration sharing the machine) set most of the wall time. No corner, row or step was
+dropped. A 2-core machine has not been tried.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,
