@@ -242,10 +242,11 @@ the trip to sae sets most of the split, so more replica cells gain little (k = 4
 499 to 726, 419 to 614 and 404 to 586 mV at bit 7). The replica takes 168.89 um2 against its
 150 um2 budget. Both misses are on the pending list. The planted fault replica_stuck wires the
 detector to the complement line in the schematic and the layout alike, so LVS passes and the
-bench gets no split at any corner, which signoff reports as caught. The crossings and a
-mismatch run of the drawn replica path have not been run. On the replica's schematic beside
-block 0's extraction with four replica cells, 30 samples at ss_cold and at ff_hot gave 210 to
-373 mV (`make replica-mismatch`), which no longer describes the drawn column.
+bench gets no split at any corner, which signoff reports as caught. `make replica-mismatch`
+on the drawn column (commit f3b8db9, 30 fixed-seed samples each, extracted replica and block 0)
+kept every sample of bit 7 within the window: 318 to 526 mV at ss_cold (mean 443 mV, sigma
+63 mV) and 431 to 567 mV at ff_hot (mean 519 mV, sigma 39 mV), with word line to sae 0.53 to
+0.59 ns and 0.23 to 0.25 ns. The crossings have not been run on the drawn replica.
 
 ![replica layout](doc/replica.png)
 

@@ -270,8 +270,9 @@ line to sae is 0.4 ns.
 | nslow_cold | 404 mV | 523 mV | 0.443 ns | 0.187 ns | 0.257 ns |
 
 The path from the trip to sae sets most of the split, so bit 0 and the word line to sae budget
-are missed at several corners. The crossings and a mismatch run of the drawn replica path have
-not been run.
+are missed at several corners. Under mismatch (`make replica-mismatch`, 30 samples at each
+corner on the extractions) bit 7's split stays within 318 to 526 mV at ss_cold and 431 to
+567 mV at ff_hot. The crossings have not been run on the drawn replica.
 
 ![replica column](replica.png)
 
@@ -356,6 +357,7 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 | `.ci/run` of commit d4280ba, 2026-12-25, clean clone (the same figures as commit 114020b) | access, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, at every corner listed |
 | `.ci/run` of commit 9a85cc5, 2026-12-26, clean clone | the same figures as d4280ba, offset sigma over 30 samples with the faster search, the replica column's split, timing and area |
 | `make offset-mismatch` on commit fb6daa9 | the schematic amplifier's offset over 300 samples on the floating deck |
+| `make replica-mismatch` on commit f3b8db9 | the drawn replica's split under mismatch at ss_cold and ff_hot |
 | `signoff run signoff/colslice.toml` on the layout of commit c4d9af7 | areas, slice and column write, DRC and LVS of the drawn cells |
 | slice_offset on the extracted slice, commits f4134df and 46765dd | the drawn amplifier's offset with no mismatch |
 | `make slice-offset-mismatch` on the layout of commit c4d9af7 | the drawn amplifier's offset over 300 samples |
