@@ -366,8 +366,9 @@ drawn and checked alone; the control that would feed it (F1) is not built yet.
      - serious
      - Reads are told from writes at the replica select alone, and the logic fault becomes a
        replica select left ungated by we.
-     - The replica stage (``replica`` and ``colslice:spec:replica_split`` in
-       ``signoff/pending``). Until then the fault ``sense_in_write`` stays as it is.
+     - Not yet: the replica column is drawn, but ctrl_edges has no replica select, so the
+       macro's sae still comes from the kit delay chain and the fault ``sense_in_write``
+       stays as it is.
    * - F2
      - A replica with one cell fewer would move no row.
      - serious
