@@ -368,6 +368,7 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 | `make snm-mismatch` on commit df959c9 | read SNM of the dense cell under mismatch |
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
 
-Neither configuration has been run with `--release` on the dense array, since both end OPEN on
-the rows of signoff/pending. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
+drusram has not been run with `--release` on the dense array, since it ends OPEN on the rows of
+signoff/pending. `signoff run signoff/colslice.toml --release` on commit 85e94a8 ended SIGNOFF
+PASS. The plots are drawn by `make plot` with gnuplot (scripts/plot_read.tcl, plot_butterfly.tcl,
 plot_histogram.tcl and plot_access.tcl) and KLayout (scripts/plot_layout.py).
