@@ -227,23 +227,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set status 1
         }
     }
-    if {[dict exists $criteria -min_sample]} {
-        set bound [dict get $criteria -min_sample]
-        set below [samples_beyond [dict get $stats samples] below $bound]
-        if {[llength $below] == 0} {
-            puts "criterion every sample >= $bound: met"
-        } else {
-            puts "criterion every sample >= $bound: NOT MET, [llength $below] below (samples [join $below {, }])"
-            set status 1
+    foreach {option side relation} {-min_sample below >= -max_sample above <=} {
+        if {![dict exists $criteria $option]} {
+            continue
         }
-    }
-    if {[dict exists $criteria -max_sample]} {
-        set bound [dict get $criteria -max_sample]
-        set above [samples_beyond [dict get $stats samples] above $bound]
-        if {[llength $above] == 0} {
-            puts "criterion every sample <= $bound: met"
+        set bound [dict get $criteria $option]
+        set beyond [samples_beyond [dict get $stats samples] $side $bound]
+        if {[llength $beyond] == 0} {
+            puts "criterion every sample $relation $bound: met"
         } else {
-            puts "criterion every sample <= $bound: NOT MET, [llength $above] above (samples [join $above {, }])"
+            puts "criterion every sample $relation $bound: NOT MET, [llength $beyond] $side (samples [join $beyond {, }])"
             set status 1
         }
     }

@@ -70,6 +70,30 @@ proc run_script {args} {
     return [list 0 $output]
 }
 
+# A bench deck's lines after its title line
+proc bench_lines {bench} {
+    global root
+    set fh [open [file join $root benches $bench.sp]]
+    set lines [split [read $fh] \n]
+    close $fh
+    return [lrange $lines 1 end]
+}
+
+# Writes a deck into a folder of its own, runs ngspice there and returns
+# {exit_code output}.
+proc run_deck {name lines} {
+    global env
+    set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set run [file join $tmp "deck_test_[pid]_$name"]
+    file delete -force $run
+    file mkdir $run
+    set fh [open [file join $run deck.sp] w]
+    puts $fh [join $lines \n]
+    close $fh
+    set code [catch {exec sh -c "cd '$run' && ngspice -b deck.sp" 2>@1} output]
+    return [list $code $output]
+}
+
 foreach file [lsort [glob -directory $here test_*.tcl]] {
     source $file
 }

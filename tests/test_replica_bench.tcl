@@ -34,21 +34,14 @@ proc replica_block0_stand_in {} {
 # Writes the deck with the stand-ins and the given parameters, runs it and
 # returns the figures it printed as a dict; an error if ngspice failed.
 proc replica_bench {name parameters} {
-    global root env
-    set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-    set run [file join $tmp "replica_test_[pid]_$name"]
-    file delete -force $run
-    file mkdir $run
-    set fh [open [file join $root benches replica.sp]]
-    set lines [split [read $fh] \n]
-    close $fh
+    global root
     set values [dict merge {sae_one 0.4 sae_zero 0.3 split_one 0.3 split_zero 0.25 fire_one 1 flip 1} $parameters]
     set params "vdd=1.8 wire=1.0"
     dict for {key value} $values { append params " $key=$value" }
     set deck [list "* replica bench test: $name" ".param $params" \
         ".include [file join $root tests cases replica stand_ins.sp]" [replica_block0_stand_in]]
     set replaced 0
-    foreach line [lrange $lines 1 end] {
+    foreach line [bench_lines replica] {
         if {[string match {.include $ROOT/spice/*} $line]} {
             incr replaced
             continue
@@ -58,10 +51,8 @@ proc replica_bench {name parameters} {
     if {$replaced != 3} {
         error "the deck's includes changed ($replaced of 3 found), so the stand-ins do not replace them"
     }
-    set fh [open [file join $run deck.sp] w]
-    puts $fh [join $deck \n]
-    close $fh
-    if {[catch {exec sh -c "cd '$run' && ngspice -b deck.sp" 2>@1} output]} {
+    lassign [run_deck replica_$name $deck] code output
+    if {$code} {
         error "ngspice failed: [string range $output end-300 end]"
     }
     set figures {}

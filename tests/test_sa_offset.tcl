@@ -5,19 +5,12 @@
 # Writes the deck with the stand-in cells and the given parameters, runs it and
 # returns {exit_code output}.
 proc offset_search {name offset history {stuck 0} {forget 0} {edit {}}} {
-    global root env
-    set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-    set run [file join $tmp "sa_offset_test_[pid]_$name"]
-    file delete -force $run
-    file mkdir $run
-    set fh [open [file join $root benches sa_offset.sp]]
-    set lines [split [read $fh] \n]
-    close $fh
+    global root
     set deck [list "* sa_offset search test: $name" \
         ".param vdd=1.8 wire=1.0 offset=$offset history=$history stuck=$stuck forget=$forget" \
         ".include [file join $root tests cases sa_offset ideal_amplifier.sp]"]
     set included 0
-    foreach line [lrange $lines 1 end] {
+    foreach line [bench_lines sa_offset] {
         if {[string match {.include $ROOT/spice/column.spice} $line]} {
             set included 1
             continue
@@ -30,11 +23,7 @@ proc offset_search {name offset history {stuck 0} {forget 0} {edit {}}} {
     if {!$included} {
         error "the deck no longer includes spice/column.spice, so the stand-ins do not replace it"
     }
-    set fh [open [file join $run deck.sp] w]
-    puts $fh [join $deck \n]
-    close $fh
-    set code [catch {exec sh -c "cd '$run' && ngspice -b deck.sp" 2>@1} output]
-    return [list $code $output]
+    return [run_deck sa_offset_$name $deck]
 }
 
 # The deck's figures, by name; an error if ngspice failed or printed no figure

@@ -557,7 +557,7 @@ proc draw_colslice {} {
 }
 
 # Metal 3 to metal 4. Magic cuts via3 only where it is drawn at least
-# 0.32 um square, larger than the common via3 helper draws it.
+# 0.32 um square, larger than common.tcl's via3 procedure draws it.
 proc track_via {x y} {
     square metal3 $x $y 0.19
     square metal4 $x $y 0.19

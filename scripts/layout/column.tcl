@@ -146,6 +146,26 @@ proc draw_precharge {{cell column}} {
     via1 $column_centre $pull_vdd_y
 }
 
+# The kit's generators give each pfet a well of its own, wider on the gate
+# contact's side, whose notches break the well spacing rules, so the
+# periphery's well is redrawn as one block.
+proc draw_periphery_well {} {
+    global bit_width array_bottom well_bottom well_top
+    box values [um -1] [um -1] [um [expr {$bit_width+1}]] [um [expr {$array_bottom-0.4}]]
+    erase nwell
+    rect nwell 0 $well_bottom $bit_width $well_top
+    draw_end_taps
+}
+
+# Bitlines come down to the mux, data lines leave it on the same tracks
+proc draw_line_straps {} {
+    global bl_x blb_x bl_strap_y dl_strap_y array_bottom
+    foreach x [list $bl_x $blb_x] {
+        vwire metal2 $x $bl_strap_y $array_bottom 0.13
+        rect metal2 [expr {$x-0.13}] 0 [expr {$x+0.13}] $dl_strap_y
+    }
+}
+
 proc draw_column {} {
     global bit_width column_centre bl_x blb_x bl_strap_y dl_strap_y array_bottom array_top \
         top_tap_y column_height well_bottom well_top sel_y sel_n_y pre_n_y
@@ -154,21 +174,11 @@ proc draw_column {} {
     draw_mux
     draw_precharge
 
-    # The kit's generators give each pfet a well of its own, wider on the gate
-    # contact's side, whose notches break the well spacing rules, so the
-    # periphery's well is redrawn as one block.
-    box values [um -1] [um -1] [um [expr {$bit_width+1}]] [um [expr {$array_bottom-0.4}]]
-    erase nwell
-    rect nwell 0 $well_bottom $bit_width $well_top
-    draw_end_taps
+    draw_periphery_well
 
     # METAL 2
-    # Bitlines come down to the mux, data lines leave it on the same tracks.
     # Lines that reach the bottom edge stop exactly on it.
-    foreach x [list $bl_x $blb_x] {
-        vwire metal2 $x $bl_strap_y $array_bottom 0.13
-        rect metal2 [expr {$x-0.13}] 0 [expr {$x+0.13}] $dl_strap_y
-    }
+    draw_line_straps
     foreach x [list 0 $column_centre $bit_width] {
         rect metal2 [expr {$x-0.13}] 0 [expr {$x+0.13}] $top_tap_y
     }

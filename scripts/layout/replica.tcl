@@ -112,15 +112,8 @@ proc draw_replica_column {} {
     }
     draw_mux replica
     draw_precharge replica
-    box values [um -1] [um -1] [um [expr {$bit_width+1}]] [um [expr {$array_bottom-0.4}]]
-    erase nwell
-    rect nwell 0 $well_bottom $bit_width $well_top
-    draw_end_taps
-
-    foreach x [list $bl_x $blb_x] {
-        vwire metal2 $x $bl_strap_y $array_bottom 0.13
-        rect metal2 [expr {$x-0.13}] 0 [expr {$x+0.13}] $dl_strap_y
-    }
+    draw_periphery_well
+    draw_line_straps
 
     # sel on vdd, sel_n on vss
     via1 $column_centre $sel_y

@@ -239,7 +239,9 @@ plan's window 150 to 600 mV, plan's word line to sae 0.4 ns):
 The row is met at every corner, and bit 7 stays within the plan's window, but bit 0 passes
 600 mV and word line to sae passes 0.4 ns at ss_cold, nfast_hot and nslow_cold. The path from
 the trip to sae sets most of the split, so more replica cells gain little (k = 4, 6 and 7 gave
-499 to 726, 419 to 614 and 404 to 586 mV at bit 7). The replica takes 168.89 um2 against its
+499 to 726, 419 to 614 and 404 to 586 mV at bit 7, extracted, on 2026-12-26: k = 4 from
+`signoff run signoff/colslice.toml` on the merge of the replica branches, k = 6 and 7 from
+`signoff sim` of the replica bench on copies of the tree, at 10 ps steps). The replica takes 168.89 um2 against its
 150 um2 budget. Both misses are on the pending list. The planted fault replica_stuck wires the
 detector to the complement line in the schematic and the layout alike, so LVS passes and the
 bench gets no split at any corner, which signoff reports as caught. `make replica-mismatch`
@@ -499,7 +501,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 38e83b7 | 8 cores, 23 GB | 22.2 min | 129.0 core-min | clean clone, nothing else running, exit 0, SIGNOFF PASS for drusram and colslice, tests 92 passed, figures as bf63007 |
 | 114020b | 8 cores, 23 GB | 59.4 min | 176.6 core-min | dense array, both blocks extracted; clean clone, a 300-sample slice run (2 cores) and a plot run sharing the machine; drusram SIGNOFF FAIL only because the small_pair fault had no passing row to turn (now on the pending list), colslice SIGNOFF OPEN, tests 96 passed |
 | d4280ba | 8 cores, 23 GB | 55.3 min | 185.5 core-min | dense array, both blocks extracted; clean clone, a plot run and a slice run sharing the machine for its first minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 96 passed |
-| 0bf1844 | 8 cores, 23 GB | 34.1 min | 158.2 core-min | offset deck with the faster search; clean clone, a helper's simulations and two timing runs sharing the machine for its last minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 105 passed |
+| 0bf1844 | 8 cores, 23 GB | 34.1 min | 158.2 core-min | offset deck with the faster search; clean clone, other simulations and two timing runs sharing the machine for its last minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 105 passed |
 | 9a85cc5 | 8 cores, 23 GB | 31.3 min | 173.2 core-min | the drawn replica column in colslice with its bench and fault; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 107 passed |
 | e250ce0 | 8 cores, 23 GB | 26.3 min | 175.3 core-min | eight signoff jobs at 2.5 GB each; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed |
 

@@ -80,8 +80,8 @@ extracted dense slice (no mismatch, tt) while the slice was redrawn at the 4.15 
 - **Pair exits shorted in block0.** With the drains leaving at the new tail contacts, block0's
   metal 2 stubs that take the data lines up to their tracks shorted them to dl7, dlb6 and dlb7.
   The drains now leave straight above the latch's sources.
-- **No via 3 cut.** The first block0 joined no data line to its metal 4 track, because the common
-  via 3 helper draws the cut at 0.28 um and Magic cuts via 3 only where the drawn square is
+- **No via 3 cut.** The first block0 joined no data line to its metal 4 track, because the via3
+  procedure of common.tcl draws the cut at 0.28 um and Magic cuts via 3 only where the drawn square is
   0.32 um or more. colslice.tcl draws its own 0.32 um via 3 for the tracks.
 - **Offset on floating data lines.** The locked offset row's deck drove dl and dlb through
   1 kohm. Loaded as in the array instead (lines precharged and floating through the mux from a
@@ -329,9 +329,12 @@ one capacitor added or removed, which are not in the tree.
   commit 4f1f35d). The transient took 98.3 s of CPU for 1,998 time points (49 ms a point), and
   the run peaked at 3.04 GB resident against about 2.4 GB with block 0 alone. The march's
   45-minute limit stays, since a full corner is about ten times the cut run's transient, and
-  CI keeps one signoff job for every 3 GB of memory (seven on this machine).
+  CI kept one signoff job for every 3 GB of memory (seven on this machine). Measured again
+  on 2026-12-26 (the same cut march, plain ngspice, with and without huge pages) the peak was
+  2.39 GB, so from commit 8a17af5 CI gives each job 2.5 GB (eight here). The earlier 3.04 GB
+  was not traced.
 - **Offset deck on floating lines.** The deck that loads the amplifier as in the array took
-  about 57 s of CPU a sample (30 samples in the row, and 30 more for the small_pair fault,
+  about 57 s of CPU a sample (`signoff sim` of two samples at tt, schematic amplifier; 30 samples in the row, and 30 more for the small_pair fault,
   which signoff runs one after another on one core, about 26 minutes of wall time). Each of
   its 22 trials re-read the circuit (alterparam and reset, 0.4 s) and started from a failed
   direct operating point (0.3 s) before 1.9 s of transient, and the bisection from 100 mV
@@ -341,9 +344,11 @@ one capacitor added or removed, which are not in the tree.
   the tested read, and places its trials by the latch's time to resolve, which follows
   t0 - tau ln(d) with tau near 55 ps from 0.1 to 70 mV either side of the offset. The bracket
   still closes on the decisions alone, to 0.5 mV of measured split. Six trials a sample
-  remain, about 12 s of CPU, and the figures of four samples moved by at most 0.2 mV. The
-  maximum step stays 20 ps: at 50 ps and 100 ps the same samples moved by up to 1.2 mV and
-  0.6 mV against 10 ps and 5 ps runs, which agreed with 20 ps within 0.1 mV.
+  remain, about 12 s of CPU, and the figures of four samples moved by at most 0.2 mV
+  (`signoff sim signoff/drusram.toml sa_offset --corner tt --samples 4`, schematic amplifier,
+  2026-12-26). The maximum step stays 20 ps: on the earlier deck, three samples at 50 ps and
+  100 ps moved by up to 1.2 mV and 0.6 mV against 10 ps and 5 ps runs, which agreed with 20 ps
+  within 0.1 mV (plain ngspice on signoff's sample decks, schematic amplifier).
 - **Timing bench step.** The timing bench's maximum step is its 20 ps print step, which sets
   most of its 6,468 time points. With a 50 ps maximum step, access at tt moved from 2.1127 to
   2.1736 ns, sae to dout by 12 to 15 ps and the split at ss_cold by 13 mV (`signoff sim ... timing --corner tt,ss_cold`,
