@@ -504,6 +504,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 0bf1844 | 8 cores, 23 GB | 34.1 min | 158.2 core-min | offset deck with the faster search; clean clone, other simulations and two timing runs sharing the machine for its last minutes; exit 0, SIGNOFF OPEN for drusram and colslice on the pending rows only, tests 105 passed |
 | 9a85cc5 | 8 cores, 23 GB | 31.3 min | 173.2 core-min | the drawn replica column in colslice with its bench and fault; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 107 passed |
 | e250ce0 | 8 cores, 23 GB | 26.3 min | 175.3 core-min | eight signoff jobs at 2.5 GB each; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed |
+| bc5a3d6 | 8 cores, 23 GB | 27.0 min | 180.0 core-min (180.02) | review fixes, same circuit and layout; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed; 1 s of CPU over the budget |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -515,7 +516,9 @@ again, and places its trials by the latch's time to resolve (Design failures, Ru
 brought a sample from about 57 s to about 12 s of CPU. With eight signoff jobs, now that a
 whole-macro run is known to peak at 2.39 GB, the clean-clone run of commit e250ce0 took 26.3
 minutes and 175.3 core-minutes with the replica column, its bench and its fault in
-signoff/colslice.toml. The five marches (20 to 23 minutes each, eight runs and the drawn blocks'
+signoff/colslice.toml, but the run of commit bc5a3d6, with the same circuit and layout, took
+27.0 minutes and 180.02 core-minutes, a second of CPU over, so the CPU margin is within the
+spread between runs (ci_budget in signoff/pending). The five marches (20 to 23 minutes each, eight runs and the drawn blocks'
 configuration sharing the machine) set most of the wall time. No corner, row or step was
 dropped. A 2-core machine has not been tried.
 
