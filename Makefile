@@ -1,5 +1,4 @@
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 CONFIG := signoff/drusram.toml
 JOBS ?= 8
 export TMPDIR ?= /tmp
@@ -12,11 +11,12 @@ SHELL := /bin/bash
 GENERATED := spice/drusram.spice spice/row_decoder.spice
 STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
-	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp \
+	$(STIM)/setup_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
 	layout plot gnuplot snm-mismatch offset-mismatch slice-offset-mismatch replica-mismatch standby-breakdown crossings \
-	setup-hold setup-ss_cold hold-ss_cold hold-ff_hot clock-phases flow regfile clean
+	setup-pins hold hold-ss_cold hold-ff_hot clock-phases flow regfile clean
 
 all: ctrl stimuli layout
 
@@ -28,7 +28,7 @@ build/sram_ctrl.v: rtl/sram_ctrl.sv rtl/ctrl_edges.sv scripts/synth.tcl
 build/spice/sram_ctrl.spice: build/sram_ctrl.v scripts/v2spice.tcl
 	@mkdir -p build/spice
 	@test -r $(KIT_SPICE) || { echo "kit SPICE $(KIT_SPICE) is missing"; exit 1; }
-	tclsh scripts/v2spice.tcl $< $(KIT_SPICE) $@ $(BENCH_CELLS)
+	tclsh scripts/v2spice.tcl $< $(KIT_SPICE) $@
 
 ctrl: build/spice/sram_ctrl.spice
 
@@ -58,6 +58,10 @@ $(STIM)/setup_hold_stim.sp: scripts/stimulus.tcl
 $(STIM)/phases_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< phases $@ $(STIM)/phases_accesses.txt
+
+$(STIM)/setup_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< setup $@ $(STIM)/setup_accesses.txt
 
 $(STIM)/march_full.sp: benches/march.sp
 	@mkdir -p $(STIM)
@@ -260,18 +264,29 @@ crossings: $(CROSSING_RUNS)
 	    if [ "$$code" != 0 ]; then echo "$${file%.status}: signoff sim exited $$code"; status=1; fi; \
 	done; exit $$status
 
-# SETUP AND HOLD
-# Every input changes at the deck's parameter launch, in ns after the source clock's
-# rising edge, so setup is 10 - launch and hold is launch at the sources. Each
-# list brackets an edge, the first point failing and the second passing.
+# SETUP AT THE PINS
+# Every input is valid from the deck's parameter lead, in ns before each rising
+# edge of the clock source, until 3 ns after it, and carries its complement
+# outside. The setup at the pins, from each input pin's 50% crossing to the clk
+# pin's, is measured in the same run, so each corner's points bracket it.
+SETUP_OUT ?= build/setup
+SETUP_JOBS ?= 1
+SETUP_CORNERS := tt ss_cold ff_hot nfast_hot nslow_cold
+SETUP_LEADS := -0.1,-0.05,0.0,0.05,0.1
+
+setup-pins-%: ctrl stimuli layout
+	signoff sim $(CONFIG) setup --corner $* --at lead=$(SETUP_LEADS) -j $(SETUP_JOBS) --out $(SETUP_OUT)/$*
+
+setup-pins: $(foreach corner,$(SETUP_CORNERS),setup-pins-$(corner))
+
+# HOLD
+# Every input changes at the deck's parameter launch, in ns after the source
+# clock's rising edge, so hold is launch at the sources. Each list brackets an
+# edge, the first point failing and the second passing.
 SETUP_HOLD_OUT ?= build/setup_hold
 SETUP_HOLD_JOBS ?= 1
-SETUP_SS_COLD := 10.05,10.0
 HOLD_SS_COLD := 0.15,0.2
 HOLD_FF_HOT := 0.05,0.1
-
-setup-ss_cold: ctrl stimuli layout
-	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(SETUP_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/setup_ss_cold
 
 hold-ss_cold: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(HOLD_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ss_cold
@@ -279,23 +294,32 @@ hold-ss_cold: ctrl stimuli layout
 hold-ff_hot: ctrl stimuli layout
 	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
 
-setup-hold: setup-ss_cold hold-ss_cold hold-ff_hot
+hold: hold-ss_cold hold-ff_hot
 
 # CLOCK HIGH AND LOW
 # clk falls at the deck's parameter high, in ns after each rise, with the period
-# kept at 10 ns, so the low time is 10 - high. The same points run at every corner,
-# and each point is a whole-macro run with its own bit errors.
+# kept at 10 ns, so the low time is 10 - high. Each corner runs the points around
+# its own minimum, and each point is a whole-macro run with its own bit errors.
 PHASES_OUT ?= build/clock_phases
 PHASES_JOBS ?= 1
 PHASE_CORNERS := tt ss_cold ff_hot nfast_hot nslow_cold
-HIGH_POINTS := 1.5,2.0,2.5,3.0
-LOW_POINTS := 8.0,7.0
+# Points of high around each corner's minimum, and of low given as high = 10 - low
+HIGH_POINTS_tt := 2.5,3.0
+HIGH_POINTS_ss_cold := 2.5,3.0,3.5
+HIGH_POINTS_ff_hot := 1.5,2.0,2.5
+HIGH_POINTS_nfast_hot := 3.0,3.5,4.0
+HIGH_POINTS_nslow_cold := 3.0,3.5
+LOW_POINTS_tt := 7.5,7.0
+LOW_POINTS_ss_cold := 6.5,6.0,5.5
+LOW_POINTS_ff_hot := 8.0,7.5
+LOW_POINTS_nfast_hot := 7.5,7.0,6.5
+LOW_POINTS_nslow_cold := 7.5,7.0,6.5
 
 high-%: ctrl stimuli layout
-	signoff sim $(CONFIG) clock_phases --corner $* --at high=$(HIGH_POINTS) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_$*
+	signoff sim $(CONFIG) clock_phases --corner $* --at high=$(HIGH_POINTS_$*) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_$*
 
 low-%: ctrl stimuli layout
-	signoff sim $(CONFIG) clock_phases --corner $* --at high=$(LOW_POINTS) -j $(PHASES_JOBS) --out $(PHASES_OUT)/low_$*
+	signoff sim $(CONFIG) clock_phases --corner $* --at high=$(LOW_POINTS_$*) -j $(PHASES_JOBS) --out $(PHASES_OUT)/low_$*
 
 clock-phases: $(foreach corner,$(PHASE_CORNERS),high-$(corner) low-$(corner))
 

@@ -529,7 +529,8 @@ proc model::block_deck {header netlist root vdd loads amplifiers cell_current no
     lappend lines "" "* Without a shunt on every node the operating point fell back to gmin and" \
         "* source stepping and took about 50 s. 1 Tohm draws under 2 pA." \
         ".option rshunt=1e12" ".ic [join $ic]" ""
-    set stop [format %.3fn [expr {$edge_ns + 7.5}]]
+    # pre_n falls up to about 2.8 ns after clk, at ss_cold.
+    set stop [format %.3fn [expr {$edge_ns + 9.5}]]
     lappend lines {*}[control_end {v(clk) v(pre_n) v(bs0) v(lwl0_15) v(sae) v(xamp0.xslice0_xsa_latch_left) v(xamp1.xslice1_xsa_latch_right) v(dout_one) v(dout_zero)} $stop blocks.txt]
     return [join $lines \n]
 }

@@ -3,7 +3,9 @@
 # Usage: tclsh stimulus.tcl PATTERN STIM.sp ACCESSES.txt
 # Patterns: mats (MATS++), marchc (March C- over both backgrounds), timing, power,
 # setup_hold (inputs launched at the deck's parameter launch, in ns), phases (the
-# setup_hold cycles with clk falling at the deck's parameter high, in ns after each rise).
+# setup_hold cycles with clk falling at the deck's parameter high, in ns after each rise),
+# setup (every input valid only from the deck's parameter lead, in ns, before each
+# rising edge of the clock source until 3 ns after it, and its complement outside).
 # A read's data is checked at its strobe, just before the next rising edge.
 
 set period 10.0
@@ -113,6 +115,29 @@ proc pattern_phases {} {
     return [pattern_setup_hold]
 }
 
+# Words 0 and 31, and 1 and 30, differ in every address bit, so a late address
+# reaches another word of the four. Every input carries its complement outside its
+# valid window: cs is low between the windows and rises before every selected
+# cycle, we is high before a read, and a read's din is the complement of the word
+# it reads, so that a read taken as a write corrupts the word. The second round
+# writes the complement of the first, so that a lost write shows in every bit.
+proc pattern_setup {} {
+    set cycles [list {idle 0 0 0}]
+    foreach round {0 1} {
+        set data {}
+        foreach value {0x0f 0x3c 0x5a 0x66} {
+            lappend data [expr {$round ? $value ^ 0xff : $value}]
+        }
+        foreach word {0 31 1 30} value $data {
+            lappend cycles [list w $word $value 1]
+        }
+        foreach word {0 31 1 30} value $data {
+            lappend cycles [list r $word $value 1 [expr {$value ^ 0xff}]]
+        }
+    }
+    return $cycles
+}
+
 # PINS
 set pins {cs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7}
 
@@ -158,6 +183,32 @@ proc level {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
 
+# Valid window of the setup pattern: from lead before each rising edge of the
+# clock source to hold_window after it, the complement of the next window's
+# level outside.
+set hold_window 3.0
+
+proc setup_points {values p count} {
+    global half period edge hold_window
+    set points [list 0 [level [expr {1 - [lindex $values 1 $p]}]]]
+    set old [expr {1 - [lindex $values 1 $p]}]
+    for {set k 1} {$k < $count} {incr k} {
+        set rise [expr {$half + $k * $period}]
+        set valid [lindex $values $k $p]
+        if {$valid != $old} {
+            lappend points [format "{(%.4f-lead)*1e-9}" [expr {$rise - $edge / 2}]] [level $old] \
+                [format "{(%.4f-lead)*1e-9}" [expr {$rise + $edge / 2}]] [level $valid]
+        }
+        set after [expr {$k + 1 < $count ? 1 - [lindex $values [expr {$k + 1}] $p] : $valid}]
+        if {$after != $valid} {
+            lappend points [format %.4fn [expr {$rise + $hold_window - $edge / 2}]] [level $valid] \
+                [format %.4fn [expr {$rise + $hold_window + $edge / 2}]] [level $after]
+        }
+        set old $after
+    }
+    return $points
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv pattern stim_path list_path
     if {[info commands pattern_$pattern] eq ""} {
@@ -193,8 +244,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$pattern eq "phases"} {
         puts $out ".param high=[format %g $half]"
     }
+    if {$pattern eq "setup"} {
+        puts $out ".param lead=0.4"
+    }
     puts $out [pwl clk $clock]
     for {set p 0} {$p < [llength $pins]} {incr p} {
+        if {$pattern eq "setup"} {
+            puts $out [pwl [lindex $pins $p] [setup_points $values $p $count]]
+            continue
+        }
         set old [lindex $values 0 $p]
         set points [list 0 [level $old]]
         for {set k 1} {$k < $count} {incr k} {

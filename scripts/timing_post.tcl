@@ -6,6 +6,7 @@
 #   write_ns         local word line at 50% to the slowest flipping cell node at 50%
 #   margin_pre_wl_ns pre_n rising at 90% to the word line rising at 10%
 #   margin_wl_sae_ns word line rising at 90% to sae at 50%
+#   clk_sae_ns       clk rising at 50% to sae at 50%, the slowest read
 #   sae_dout_ns      sae at 50% to the slowest dout bit at 50%
 #   margin_wl_pre_ns word line falling at 10% to pre_n falling at 90%
 #   margin_bs_open_ns bs falling at 10% to latch_open rising at 10%
@@ -62,7 +63,7 @@ proc timing::measure {table accesses vdd} {
     set half [expr {$vdd / 2}]
     set low [expr {0.1 * $vdd}]
     set high [expr {0.9 * $vdd}]
-    set result [dict create access {} sae_dout {} split {} write {} pre_wl {} wl_sae {} wl_pre {} bs_open {} latch_close {} \
+    set result [dict create access {} sae_dout {} split {} write {} pre_wl {} wl_sae {} clk_sae {} wl_pre {} bs_open {} latch_close {} \
         access_block {} split_block {} write_block {}]
     set measured 0
     foreach access $accesses {
@@ -96,6 +97,7 @@ proc timing::measure {table accesses vdd} {
         if {$op eq "r"} {
             set t_sae [wave::cross $table v(xdut.sae) $half rise $t_clk $end]
             dict lappend result wl_sae [expr {$t_sae - $t_wl_top}]
+            dict lappend result clk_sae [expr {$t_sae - $t_clk}]
             for {set b 0} {$b < $bits} {incr b} {
                 set dir [direction $data $b]
                 set t_out [wave::cross $table "v(dout$b)" $half $dir $t_clk $end]
@@ -121,7 +123,7 @@ proc timing::measure {table accesses vdd} {
     if {$measured == 0} {
         error "the access list marks no access as measured"
     }
-    foreach key {access split write} {
+    foreach key {access split write clk_sae} {
         if {[llength [dict get $result $key]] == 0} {
             error "no measured access gives $key"
         }
@@ -147,6 +149,7 @@ proc timing::figures {result} {
         write_block [worst_block $result write max] \
         margin_pre_wl_ns [expr {[wave::worst min [dict get $result pre_wl]] * $ns}] \
         margin_wl_sae_ns [expr {[wave::worst min [dict get $result wl_sae]] * $ns}] \
+        clk_sae_ns [expr {[wave::worst max [dict get $result clk_sae]] * $ns}] \
         sae_dout_ns [expr {[wave::worst max [dict get $result sae_dout]] * $ns}] \
         margin_wl_pre_ns [expr {[wave::worst min [dict get $result wl_pre]] * $ns}] \
         margin_bs_open_ns [expr {[wave::worst min [dict get $result bs_open]] * $ns}] \

@@ -57,6 +57,20 @@ proc expect_error {body pattern what} {
     }
 }
 
+# Value at t of a waveform given as {t0 v0 t1 v1 ...}, linear between points
+proc pwl_at {points t} {
+    set v [lindex $points 1]
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        if {$t >= $t0 && $t <= $t1} {
+            if {$t1 == $t0} {return $v1}
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        if {$t > $t1} {set v $v1}
+    }
+    return $v
+}
+
 # Runs a script in a child tclsh and returns {exit_code output}.
 proc run_script {args} {
     set code [catch {exec tclsh {*}$args 2>@1} output options]

@@ -4,21 +4,11 @@ source [file join $root scripts timing_post.tcl]
 # One measured read of 0xff from word 30 (clk rising at 5 ns) and one measured
 # write of 0x00 to word 30 (clk rising at 15 ns), on a 10 ps grid, vdd 1.8 V.
 # Expected: access 2.05 ns (bit 5), split 130 mV (bit 3), write 0.35 ns (bit 2),
-# sae to dout 1.0 ns (bit 5), margins pre_wl 0.12, wl_sae 0.66, wl_pre 0.22, bs_open 0.47 ns (all in the read),
+# sae to dout 1.0 ns (bit 5), clk to sae 1.05 ns, margins pre_wl 0.12, wl_sae 0.66, wl_pre 0.22, bs_open 0.47 ns (all in the read),
 # latch gate closing 0.1 ns after clk (the write; 0.025 ns in the read).
 
-proc pwl_at {points t} {
-    set v [lindex $points 1]
-    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
-        if {$t1 eq ""} break
-        if {$t >= $t0 && $t <= $t1} {
-            if {$t1 == $t0} {return $v1}
-            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-        if {$t > $t1} {set v $v1}
-    }
-    return $v
-}
+# points of the 10 ps grid, 25 ns unless a case needs more
+set synthetic_points 2500
 
 proc synthetic_timing {args} {
     set H 1.8
@@ -46,7 +36,7 @@ proc synthetic_timing {args} {
     }
     set names [linsert [dict keys $signals] 0 time]
     set columns [lrepeat [llength $names] {}]
-    for {set i 0} {$i <= 2500} {incr i} {
+    for {set i 0} {$i <= $::synthetic_points} {incr i} {
         set t [expr {$i * 0.01}]
         lset columns 0 end+1 [expr {$t * 1e-9}]
         set c 1
@@ -72,6 +62,7 @@ case timing_known_answers {
     expect_near [dict get $figures margin_pre_wl_ns] 0.12 0.002 "pre_n to word line"
     expect_near [dict get $figures margin_wl_sae_ns] 0.66 0.002 "word line to sae"
     expect_near [dict get $figures sae_dout_ns] 1.0 0.002 "sae to dout"
+    expect_near [dict get $figures clk_sae_ns] 1.05 0.002 "clk to sae"
     expect_near [dict get $figures margin_wl_pre_ns] 0.22 0.002 "word line off to pre_n"
     expect_near [dict get $figures margin_bs_open_ns] 0.47 0.002 "bs off to latch open"
     expect_near [dict get $figures latch_close_ns] 0.1 0.002 "latch gate closing, later of two"
@@ -100,6 +91,40 @@ case timing_worst_both_orders {
         expect_near [dict get $figures access_ns] 2.45 0.002 "access with bit $slow slowest"
         expect_near [dict get $figures sae_dout_ns] 1.4 0.002 "sae to dout with bit $slow slowest"
     }
+}
+
+case timing_clk_sae_both_orders {
+    # reads of word 30 at 5 ns (0xff) and 25 ns (0x00) around the write at 15 ns,
+    # sae 1.05 and 1.55 ns after clk in either order: the slower read gives the figure
+    set accesses {{r 1 5.0 14.75 30 0xff 1} {w 2 15.0 24.75 30 0x00 1} {r 3 25.0 34.75 30 0x00 1}}
+    set ::synthetic_points 3500
+    set clock {0 0 4.95 0 5.05 1.8 9.95 1.8 10.05 0 14.95 0 15.05 1.8 19.95 1.8 20.05 0 24.95 0 25.05 1.8 29.95 1.8 30.05 0}
+    set overrides [list v(clk) $clock \
+        v(xdut.pre_n) {0 0 5.1 0 5.2 1.8 10.4 1.8 10.5 0 15.1 0 15.2 1.8 20.5 1.8 20.6 0 25.1 0 25.2 1.8 30.4 1.8 30.5 0} \
+        v(xdut.bs0) {0 0 5.25 0 5.3 1.8 10.05 1.8 10.15 0 15.25 0 15.3 1.8 20.05 1.8 20.1 0 25.25 0 25.3 1.8 30.05 1.8 30.15 0} \
+        v(xdut.lwl0_15) {0 0 5.3 0 5.4 1.8 10.1 1.8 10.2 0 15.3 0 15.4 1.8 20.1 1.8 20.15 0 25.3 0 25.4 1.8 30.1 1.8 30.2 0} \
+        v(xdut.xctrl.latch_open) {0 1.8 5.0 1.8 5.05 0 10.6 0 10.7 1.8 15.05 1.8 15.15 0 20.8 0 20.9 1.8 25.0 1.8 25.05 0 30.6 0 30.7 1.8}]
+    for {set b 0} {$b < 8} {incr b} {
+        lappend overrides v(dout$b) {0 0 6.5 0 6.6 1.8 27.0 1.8 27.1 0} \
+            v(xdut.dl$b) {0 1.8 25.4 1.8 26.4 1.3 30.4 1.3 30.5 1.8}
+    }
+    try {
+        foreach {first second} {6.0 26.5 6.5 26.0} {
+            set sae [list 0 0 $first 0 [expr {$first + 0.1}] 1.8 10.05 1.8 10.1 0 \
+                $second 0 [expr {$second + 0.1}] 1.8 30.05 1.8 30.1 0]
+            set table [synthetic_timing {*}$overrides v(xdut.sae) $sae]
+            set figures [timing::figures [timing::measure $table $accesses 1.8]]
+            expect_near [dict get $figures clk_sae_ns] 1.55 0.002 "clk to sae, sae at $first and $second ns"
+        }
+    } finally {
+        set ::synthetic_points 2500
+    }
+}
+
+case timing_no_sae {
+    # sae never rises in the read: no figure
+    set table [synthetic_timing v(xdut.sae) {0 0}]
+    expect_error {timing::measure $table $::timing_accesses 1.8} "*never crosses*" "sae stays low"
 }
 
 case timing_no_measured_access {
