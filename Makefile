@@ -150,7 +150,7 @@ regenerate:
 	tclsh scripts/gen_row_decoder.tcl spice/row_decoder.spice
 
 # TESTS
-test:
+test: ctrl
 	tclsh tests/run.tcl
 
 # SIGN-OFF
@@ -304,16 +304,16 @@ PHASES_OUT ?= build/clock_phases
 PHASES_JOBS ?= 1
 PHASE_CORNERS := tt ss_cold ff_hot nfast_hot nslow_cold
 # Points of high around each corner's minimum, and of low given as high = 10 - low
-HIGH_POINTS_tt := 2.5,3.0
-HIGH_POINTS_ss_cold := 2.5,3.0,3.5
+HIGH_POINTS_tt := 2.0,2.5,3.0
+HIGH_POINTS_ss_cold := 2.0,2.5,3.0,3.5
 HIGH_POINTS_ff_hot := 1.5,2.0,2.5
 HIGH_POINTS_nfast_hot := 3.0,3.5,4.0
-HIGH_POINTS_nslow_cold := 3.0,3.5
-LOW_POINTS_tt := 7.5,7.0
+HIGH_POINTS_nslow_cold := 2.5,3.0,3.5
+LOW_POINTS_tt := 8.0,7.5,7.0
 LOW_POINTS_ss_cold := 6.5,6.0,5.5
-LOW_POINTS_ff_hot := 8.0,7.5
+LOW_POINTS_ff_hot := 8.5,8.0,7.5
 LOW_POINTS_nfast_hot := 7.5,7.0,6.5
-LOW_POINTS_nslow_cold := 7.5,7.0,6.5
+LOW_POINTS_nslow_cold := 8.0,7.5,7.0,6.5
 
 high-%: ctrl stimuli layout
 	signoff sim $(CONFIG) clock_phases --corner $* --at high=$(HIGH_POINTS_$*) -j $(PHASES_JOBS) --out $(PHASES_OUT)/high_$*

@@ -45,11 +45,13 @@ Findings of the first round
      - serious
      - A setup and hold sweep of addr against clk on transistors, carried into the model and
        the datasheet.
-     - ``make setup-hold`` on transistors with block 0 extracted: setup 0.14 ns at the pins at
-       ss_cold, hold 0.13 ns at ss_cold and 0.04 ns at ff_hot, recorded in the README. The
-       decoder's own settling is measured by its block bench (wordline). The model's pin
-       checks carry 0.14 ns of setup and 0.13 ns of hold, and the logic bench's directed cases
-       inside each window are flagged.
+     - The rows ``setup_pins`` and ``setup_applied``: read-backs with every input valid for at
+       most 0.25 ns before the clk pin's edge give 0 bit errors at every corner, and
+       ``make setup-pins`` brackets each corner (0.232 ns passes at ss_cold). The first
+       release's sweep gave the hold, 0.13 ns at ss_cold and 0.04 ns at ff_hot. The decoder's
+       own settling is measured by its block bench (wordline). The model's pin checks carry
+       0.25 ns of setup and 0.13 ns of hold, and the logic bench's directed cases inside each
+       window are flagged.
    * - B1
      - The skewed corners were inverted. The kit's sf section makes nfet_01v8 fast and
        pfet_01v8 slow, so the planned hard corners were the easy ones.
@@ -127,8 +129,8 @@ Cases of the second round
        short. The setup and hold sweep must run at ss_cold as well as ff_hot, and the datasheet
        and model must carry the larger hold, or one figure for each corner.
      - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
-       every corner. ``make setup-hold`` found the hold at the pins to be 0.13 ns at ss_cold
-       against 0.04 ns at ff_hot, so the case held. The model carries the larger hold,
+       every corner. The first release's hold sweep found the hold at the pins to be 0.13 ns at
+       ss_cold against 0.04 ns at ff_hot, so the case held. The model carries the larger hold,
        0.13 ns, at every corner (``model.hold_ns``).
 
 Findings of the third round
@@ -252,7 +254,8 @@ what each part does about it and the run that shows it.
      - A model that carries the ff_hot hold would pass inputs that fail at ss_cold.
      - serious
      - drusram_pins flags any input change within 0.13 ns after the rising edge (the ss_cold
-       hold at the pins) and within 0.14 ns before it, at every corner.
+       hold at the pins) and within 0.25 ns before it (the ss_cold setup at the pins), at every
+       corner.
      - ``model.hold_ns`` and ``model.setup_ns`` at every corner, and the logic bench's directed
        setup and hold cases, which must be flagged or count as failures.
    * - B3, O4
@@ -301,8 +304,9 @@ errors everywhere. The findings, and what the dense array does about them:
        minimum at each and the worst. No timing figure is read from a deck at the march's
        250 ps step. The replica bitline that replaces the chain is the next part of the work.
      - ``make clock-phases`` at five corners, recorded in the README and the datasheet
-       (minimum clock high 2.5 ns at nfast_hot, where 2.0 ns gave 30 bit errors). The
-       replica's row ``replica_split`` and its cell stay in ``signoff/pending``.
+       (minimum clock high 3.5 ns at nfast_hot, where 3.0 ns gave 28 bit errors). The
+       replica column is drawn and checked alone (``replica_split`` in
+       ``signoff/colslice.toml``), and the macro does not use it yet.
    * - R2
      - Block 1 was a schematic with estimated wires, and the data line between the blocks was
        5 fF where the extraction gives about 0.26 fF a um.
@@ -330,8 +334,9 @@ errors everywhere. The findings, and what the dense array does about them:
      - Every pfet outside the cells that is off in standby is drawn at l = 0.2 um, with the
        amplifier's read path resized around them. The power bench stops with dout at 0 and
        din at 1 in every bit.
-     - ``power.standby_na`` at ff_hot (72.5 nA in the worst data state, against 1,784 nA in the first release), and the row ``sae_dout`` (at most
-       0.745 ns, 0.667 ns at ss_cold on the timing bench).
+     - ``power.standby_na`` at ff_hot (74.3 nA in the worst data state, against 1,784 nA in the
+       first release), and the row ``sae_dout`` (at most 0.745 ns, 0.680 ns at ss_cold on the
+       timing bench).
    * - R5
      - The offset row was met on a bench that drives the data lines through 1 kohm, and the
        drawn amplifier remembered its last decision.
@@ -403,3 +408,33 @@ drawn and checked alone; the control that would feed it (F1) is not built yet.
        measures the split at sae with that path: 404 to 586 mV at bit 7 over five corners with
        the trip to sae taking 0.16 to 0.32 ns (``.ci/run`` of commit 9a85cc5). Bit 0 reaches
        815 mV, over the plan's 600 mV (``replica_timing`` in ``signoff/pending``).
+
+Kit cells and pin timing
+------------------------
+
+Three faults found in the dense array's figures after the replica column was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The kit cells were plain netlists, and the model was 25 to 30% short of the transistors.
+     - serious
+     - Kit cells extracted from their layout, model refitted.
+     - ``model_access``, ``clk_sae``
+   * - K2
+     - 0.14 ns of setup at the pins lost every access at ss_cold and nfast_hot.
+     - serious
+     - Setup measured at the pins, 0.25 ns at every corner.
+     - ``setup_pins``, ``setup_applied``, ``make setup-pins``
+   * - K3
+     - The documents claimed stretch access, clock limits, setup and views beyond what held.
+     - minor
+     - Every such figure rerun on the extracted kit cells.
+     - README and datasheet

@@ -4,15 +4,15 @@
 // ARRAY
 // Driven by sram_ctrl's outputs. Times are relative to the control edges it sees.
 module drusram_array #(
-  // Defaults are the typical corner's, from the model bench and the word line bench.
-  parameter real T_BS_WL_NS   = 0.12,   // bs at 50% to local word line at 50%
-  parameter real T_WRITE_NS   = 0.24,   // local word line at 50% to the flipping cell node at 50%
-  parameter real I_CELL_UA    = 145.0,  // cell read current, bitline at vdd
-  parameter real C_BL_FF      = 22.4,   // bitline: wire, cell junctions, precharge and mux
-  parameter real C_DL_FF      = 30.2,   // data line: wire, both muxes, write driver, amplifier gate
+  // Defaults are the typical corner's, from the model bench (the write time from the timing bench).
+  parameter real T_BS_WL_NS   = 0.15,   // bs at 50% to local word line at 50%
+  parameter real T_WRITE_NS   = 0.17,   // local word line at 50% to the flipping cell node at 50%
+  parameter real I_CELL_UA    = 127.3,  // cell read current, bitline at vdd
+  parameter real C_BL_FF      = 14.1,   // bitline: wire, cell junctions, precharge and mux
+  parameter real C_DL_FF      = 32.9,   // data line: wire, both muxes, write driver, amplifier gate
   parameter real V_SENSE_MV   = 100.0,  // split the amplifier needs to resolve
-  parameter real T_SA_NS      = 0.17,   // sae at 50% to the latch resolved
-  parameter real T_OUT_NS     = 0.32    // latch resolved to dout at 50%
+  parameter real T_SA_NS      = 0.18,   // sae at 50% to the latch resolved
+  parameter real T_OUT_NS     = 0.26    // latch resolved to dout at 50%
 ) (
   input  logic [4:1] row_addr,
   input  logic [7:0] din_q,
@@ -128,7 +128,7 @@ endmodule
 // Setup and hold of the inputs around the rising edge of clk, at the macro's pins.
 // addr, we and din are judged only in a selected cycle, cs in every cycle.
 module drusram_pins #(
-  parameter real T_SETUP_NS = 0.14,
+  parameter real T_SETUP_NS = 0.25,
   parameter real T_HOLD_NS  = 0.13
 ) (
   input logic       clk,
@@ -180,21 +180,22 @@ endmodule
 // PIN-LEVEL MODEL
 // The control edges follow the clk pin by fixed delays, as ctrl_edges gives them.
 module drusram_model #(
-  // Defaults are the typical corner's. The model bench sets every one at its corner.
-  parameter real T_CLK_PRE_NS = 0.30,   // clk pin rising to pre_n at 50%
-  parameter real T_CLK_BS_NS  = 0.59,   // clk pin rising to bs at 50%
-  parameter real T_CLK_SAE_NS = 1.66,   // clk pin rising to sae at 50%, through the delay chain
-  parameter real T_CLK_OFF_NS = 0.20,   // clk pin falling to bs, wen and sae at 50%
-  parameter real T_OFF_PRE_NS = 0.30,   // bs falling to pre_n falling, both at 50%
-  parameter real T_BS_WL_NS   = 0.12,
-  parameter real T_WRITE_NS   = 0.24,
-  parameter real I_CELL_UA    = 145.0,
-  parameter real C_BL_FF      = 22.4,
-  parameter real C_DL_FF      = 30.2,
+  // Defaults are the typical corner's. The model bench sets every one at its corner
+  // but the write time.
+  parameter real T_CLK_PRE_NS = 0.33,   // clk pin rising to pre_n at 50%
+  parameter real T_CLK_BS_NS  = 0.60,   // clk pin rising to bs at 50%
+  parameter real T_CLK_SAE_NS = 2.50,   // clk pin rising to sae at 50%, through the delay chain
+  parameter real T_CLK_OFF_NS = 0.49,   // clk pin falling to bs, wen and sae at 50%
+  parameter real T_OFF_PRE_NS = 1.03,   // bs falling to pre_n falling, both at 50%
+  parameter real T_BS_WL_NS   = 0.15,
+  parameter real T_WRITE_NS   = 0.17,
+  parameter real I_CELL_UA    = 127.3,
+  parameter real C_BL_FF      = 14.1,
+  parameter real C_DL_FF      = 32.9,
   parameter real V_SENSE_MV   = 100.0,
-  parameter real T_SA_NS      = 0.17,
-  parameter real T_OUT_NS     = 0.32,
-  parameter real T_SETUP_NS   = 0.14,
+  parameter real T_SA_NS      = 0.18,
+  parameter real T_OUT_NS     = 0.26,
+  parameter real T_SETUP_NS   = 0.25,
   parameter real T_HOLD_NS    = 0.13
 ) (
   input  logic       clk,

@@ -5,10 +5,10 @@ namespace eval model {
     variable bits 8
     variable rows 16
 
-    # Setup and hold at the pins from the recorded sweep (make setup-hold,
-    # block 0 extracted): setup at ss_cold, hold at ss_cold, the larger of
-    # the two corners measured.
-    variable setup_ns 0.14
+    # Setup and hold at the pins, each the worst corner's: setup from make
+    # setup-pins (0.23 ns at ss_cold, rounded up), hold from the first
+    # release's sweep at ss_cold and ff_hot.
+    variable setup_ns 0.25
     variable hold_ns 0.13
 
     # split that the model's amplifier needs, and the swing of the load probes

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set cases [file join $here cases]
 set passed 0
 set failed 0
 set misses {}

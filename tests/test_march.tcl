@@ -1,4 +1,3 @@
-set cases [file join $here cases]
 set march_script [file join $root scripts march_check.tcl]
 source $march_script
 

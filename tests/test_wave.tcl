@@ -1,5 +1,4 @@
 source [file join $root scripts wave.tcl]
-set cases [file join $here cases]
 
 # KNOWN ANSWERS
 case wave_cross_rise {

@@ -14,7 +14,7 @@ module model_tb #(
   parameter real V_SENSE_MV   = 100.0,
   parameter real T_SA_NS      = 0.25,
   parameter real T_OUT_NS     = 0.25,
-  parameter real T_SETUP_NS   = 0.14,
+  parameter real T_SETUP_NS   = 0.25,
   parameter real T_HOLD_NS    = 0.13
 );
 

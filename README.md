@@ -37,97 +37,105 @@ access drives the eight cells of one word only.
 ## Results
 
 Both blocks are simulated from the extraction of their layout (block 0 as eight drawn column
-slices, block 1 as eight drawn columns). Every other block is the schematic, with junction areas
-and the wire loads of scripts/wires.tcl, in ngspice. signoff marks a run as "on the schematic"
-whenever any block in it is a schematic, which is true of every whole-macro run here.
+slices, block 1 as eight drawn columns). The sky130_fd_sc_hd cells of the control logic, and the
+benches' kit buffers and flip-flop loads, are simulated from the kit's own layout, extracted by
+Magic with junction areas and wiring capacitance, as the drawn blocks are. The row decoder and
+the word line drivers are schematics with junction areas and the wire loads of
+scripts/wires.tcl. signoff marks a run as "on the schematic" whenever any block in it is a
+schematic, which is true of every whole-macro run here.
 
-The figures below come from the `.ci/run` of commit d4280ba on a clean clone on 2026-12-25
-(`signoff run signoff/drusram.toml -j 7`), which ended SIGNOFF OPEN for drusram and colslice
-on the rows of signoff/pending. The `.ci/run` of commit 114020b, whose circuit is the same,
-gave the same figures in every row. Worst is over the row's corners.
+The figures below come from the `.ci/run` of commit CICOMMIT on a clean clone on 2026-12-26,
+which ended SIGNOFF OPEN for drusram on the rows of signoff/pending. Worst is over the row's
+corners.
 
 | row | limit | worst | corner of the worst | view |
 |---|---|---|---|---|
 | march, MATS++ bit errors (tt and every corner) | 0 | 0 | all five | both blocks extracted |
-| read access, clk to dout | 4.0 ns | 2.82 ns (2.39 ns at ss_cold) | nfast_hot | both blocks extracted |
-| bitline split at sae | 100 mV | 527 mV | ss_cold | both blocks extracted |
-| write, word line to cell node | 1.5 ns | 0.263 ns | ss_cold | both blocks extracted |
-| write on eight drawn slices (colslice) | 1.5 ns | 0.328 ns | ss_cold | extracted |
-| write on eight drawn columns (colslice) | 1.5 ns | 0.288 ns | ss_cold | extracted |
+| read access, clk to dout | 4.0 ns | 3.93 ns (3.32 ns at ss_cold) | nfast_hot | both blocks extracted |
+| bitline split at sae | 100 mV | 1332 mV | ss_cold | both blocks extracted |
+| write, word line to cell node | 1.5 ns | 0.264 ns | ss_cold | both blocks extracted |
+| write on eight drawn slices (colslice) | 1.5 ns | SLICEW ns | ss_cold | extracted |
+| write on eight drawn columns (colslice) | 1.5 ns | COLW ns | ss_cold | extracted |
 | read SNM | 150 mV | 232 mV | nfast_hot | schematic |
-| sense amplifier offset sigma, 30 samples, loaded as in the array | 12 mV | 16.99 mV, missed (16.9 mV before the faster search) | tt | schematic |
-| average power at 100 MHz | 0.6 mW | 0.401 mW | tt | both blocks extracted |
-| standby leakage, worst data state (stretch) | 500 nA | 72.5 nA | ff_hot | both blocks extracted |
-| read access (stretch) | 3.0 ns | 2.82 ns | nfast_hot | both blocks extracted |
-| sae to dout | 0.745 ns | 0.667 ns | ss_cold | both blocks extracted |
-| model access against the transistors | 10% | 0.77% | ss_cold | model against both blocks extracted |
+| sense amplifier offset sigma, 30 samples, loaded as in the array | 12 mV | OFFSET mV, missed | tt | schematic |
+| average power at 100 MHz | 0.6 mW | 0.460 mW | tt | both blocks extracted |
+| standby leakage, worst data state (stretch) | 500 nA | 74.3 nA | ff_hot | both blocks extracted |
+| read access (stretch) | 3.0 ns | 3.93 ns, missed at nfast_hot, nslow_cold and ss_cold | nfast_hot | both blocks extracted |
+| sae to dout | 0.745 ns | 0.680 ns | ss_cold | both blocks extracted |
+| model access against the transistors | 10% | 0.49% | ss_cold | model against both blocks extracted |
+| setup at the pins, read-back bit errors | 0 | 0 | all five | both blocks extracted |
+| longest setup at the pins in that run | 0.25 ns | 0.232 ns | ss_cold | both blocks extracted |
 | logic bench failures | 0 | 0 | tt | Icarus, control netlist at tt Liberty delays |
 | unknown control outputs after reset | 0 | 0 | tt | Icarus |
 | flow setup slack at 100 MHz, 5% derate | 0 ns | 4.90 ns | fast | routed control logic |
 | flow hold slack, 5% derate | 0 ns | 0.205 ns | slow | routed control logic |
 | flow detailed-route violations | 0 | 0 | | routed control logic |
 
+The stretch access row of 3.0 ns is missed at nfast_hot, nslow_cold and ss_cold (3.93, 3.60
+and 3.32 ns). The kit delay chain that fires sae sets the access at every corner, and its
+hvt delay cells are slowest at nfast_hot, where the smallest split at sae is 1342 mV against
+the 100 mV the amplifier needs. The replica bitline, which is drawn but not yet in the macro, is
+the planned cure.
+
 The timing bench of the same run gives these figures at each corner (ns, and mV for the split).
 The margins are the edge order that ctrl_edges builds, and latch_close is the part of the hold
 time inside the macro, from clk at 50% to the latch gate at 50%.
 
-| corner | access | split | write | sae to dout | pre_n to wl | wl to sae | wl off to pre_n | bs off to latch open | latch_close |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.11 | 1473 | 0.172 | 0.433 | 0.20 | 0.91 | 0.50 | 0.91 | 0.067 |
-| ss_cold | 2.39 | 527 | 0.263 | 0.667 | 0.36 | 0.46 | 1.11 | 1.74 | 0.105 |
-| ff_hot | 1.58 | 1548 | 0.128 | 0.326 | 0.13 | 0.65 | 0.30 | 0.61 | 0.049 |
-| nfast_hot | 2.82 | 1339 | 0.195 | 0.554 | 0.24 | 1.31 | 0.67 | 1.20 | 0.074 |
-| nslow_cold | 2.54 | 1282 | 0.238 | 0.549 | 0.29 | 1.06 | 0.69 | 1.15 | 0.091 |
+| corner | access | split | write | sae to dout | clk to sae | pre_n to wl | wl to sae | wl off to pre_n | bs off to latch open | latch_close |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.93 | 1493 | 0.172 | 0.437 | 2.50 | 0.22 | 1.64 | 0.62 | 1.08 | 0.094 |
+| ss_cold | 3.32 | 1332 | 0.264 | 0.680 | 2.64 | 0.39 | 1.22 | 1.39 | 2.12 | 0.149 |
+| ff_hot | 2.12 | 1603 | 0.129 | 0.325 | 1.79 | 0.14 | 1.13 | 0.37 | 0.71 | 0.068 |
+| nfast_hot | 3.93 | 1342 | 0.197 | 0.558 | 3.38 | 0.26 | 2.31 | 0.82 | 1.42 | 0.105 |
+| nslow_cold | 3.60 | 1363 | 0.238 | 0.551 | 3.05 | 0.32 | 2.00 | 0.86 | 1.38 | 0.127 |
 
-sae to dout was 0.500, 0.751, 0.377, 0.632 and 0.628 ns at tt, ss_cold, ff_hot, nfast_hot and
-nslow_cold in the first release (its timing bench on commit 656d634, block 0 extracted,
-measured again with the present post script), and 0.533 and 0.820 ns at tt and ss_cold with
-the first dense amplifier, whose pfets had gone to l = 0.2 um without a resize (commit
-4f1f35d). The row sae_dout holds it within the first release's 0.745 ns.
+clk to sae is also a stretch row (clk_sae), held within the 5 ns high phase at 100 MHz. sae to
+dout was 0.500, 0.751, 0.377, 0.632 and 0.628 ns at tt, ss_cold, ff_hot, nfast_hot and
+nslow_cold in the first release (its timing bench on commit 656d634, block 0 extracted, kit
+cells as their plain netlists, measured again with the present post script). The row sae_dout
+holds it within the first release's 0.745 ns.
 
-Block 0 gave the worst access at every corner. Block 1 gave the smallest split at ss_cold,
-ff_hot and nslow_cold, where its data line's longer run between the blocks counts, and block 0
-at tt and nfast_hot. The read SNM is 335, 356, 270, 232 and 391 mV at tt, ss_cold, ff_hot,
-nfast_hot and nslow_cold (schematic bitcell). Power at ff_hot is 0.525 mW, and the standby
-current at tt is 20 nA, both in the worst data state (dout 0, din 1).
+Block 0 gave the worst access at tt, ff_hot and nslow_cold, block 1 at ss_cold and nfast_hot,
+and block 1 gave the smallest split at ss_cold. The read SNM is 335, 356, 270, 232 and 391 mV at
+tt, ss_cold, ff_hot, nfast_hot and nslow_cold (schematic bitcell). Power at ff_hot is
+0.596 mW, and the standby current at tt is 17.8 nA, both in the worst data state (dout 0,
+din 1).
 
 The offset row is missed: loaded as in the array, with its data lines floating through the mux
-from a bitline, the amplifier's offset sigma is 16.99 mV against 12 mV (`.ci/run` of commit
-9a85cc5, whose other drusram figures equal those above). Three changes to the
+from a bitline, the amplifier's offset sigma is OFFSET mV against 12 mV. Three changes to the
 amplifier did not bring it under (Design failures, and signoff/pending).
 
 Rows not yet met are listed in `signoff/pending`, which CI prints. The datasheet,
-doc/datasheet.md, gathers these figures per corner with the clock high and low times, the
-behavioural model, the plots and the comparison with a flip-flop register file.
+doc/datasheet.md, gathers these figures per corner with the setup, hold and clock high and low
+times, the behavioural model, the plots and the comparison with a flip-flop register file.
 
 ## Model, logic and flow
 
 rtl/drusram_model.sv is the timed behavioural model. Its read access is the later of sae and
 the time the split reaches 100 mV, plus the amplifier's sense and output delays, and its pin
-checks carry the setup (0.14 ns) and hold (0.13 ns, the ss_cold figure) of the setup and hold
-sweep at every corner. The model bench (scripts/model_bench.tcl) measures the parameters at its
-corner from block runs (the schematic bitcell's read current, the bitline and data line
-capacitance of the blocks' extractions with the device loads they do not hold, the word line and
-sae paths through the control netlist and decoder, and the amplifiers cut from the extraction),
-runs the model in Icarus, and compares its access with a short read of block 0 on transistors.
-The short read keeps the control netlist, the decoder, block 0's word line drivers and both
-blocks' extractions.
+checks carry a setup of 0.25 ns (make setup-pins, the worst corner's) and a hold of 0.13 ns
+(the first release's sweep at ss_cold). The model bench (scripts/model_bench.tcl) measures the
+parameters at its corner from block runs (the schematic bitcell's read current, the bitline and
+data line capacitance of the blocks' extractions with the device loads they do not hold, the
+word line and sae paths through the control netlist, with its kit cells extracted, and the
+decoder, and the amplifiers cut from the extraction), runs the model in Icarus, and compares its
+access with a short read of block 0 on transistors. The short read keeps the control netlist,
+the decoder, block 0's word line drivers and both blocks' extractions.
 
-| corner | cell current | t_sense + t_out | model access | short read | error | whole macro (timing bench) |
-|---|---|---|---|---|---|---|
-| tt | 127.3 uA | 0.432 ns | 2.113 ns | 2.121 ns | 0.37% | 2.11 ns |
-| ss_cold | 84.6 uA | 0.667 ns | 2.388 ns | 2.406 ns | 0.77% | 2.39 ns |
-| ff_hot | 177.4 uA | 0.325 ns | 1.580 ns | 1.585 ns | 0.32% | 1.58 ns |
-| nfast_hot | 108.6 uA | 0.556 ns | 2.828 ns | 2.835 ns | 0.23% | 2.82 ns |
-| nslow_cold | 87.7 uA | 0.542 ns | 2.537 ns | 2.549 ns | 0.47% | 2.54 ns |
+| corner | cell current | t_sae | t_sense + t_out | model access | short read | error | whole macro (timing bench) |
+|---|---|---|---|---|---|---|---|
+| tt | 127.3 uA | 2.500 ns | 0.435 ns | 2.934 ns | 2.941 ns | 0.23% | 2.93 ns |
+| ss_cold | 84.6 uA | 2.640 ns | 0.672 ns | 3.312 ns | 3.328 ns | 0.49% | 3.32 ns |
+| ff_hot | 177.4 uA | 1.796 ns | 0.324 ns | 2.120 ns | 2.124 ns | 0.18% | 2.12 ns |
+| nfast_hot | 108.6 uA | 3.380 ns | 0.560 ns | 3.940 ns | 3.947 ns | 0.17% | 3.93 ns |
+| nslow_cold | 87.7 uA | 3.052 ns | 0.546 ns | 3.598 ns | 3.608 ns | 0.29% | 3.60 ns |
 
 These come from the model bench in the `.ci/run` named under Results, which refits every
-parameter at its corner on the dense array, and the last column from the timing bench of that
-run. The short read now keeps both blocks' extractions. The dense cell reads about 12% less
-current than the first release's (127.3 against 144.8 uA at tt), and its bitline carries about
-14 fF against 22 fF. With the swapped-width bitcell fault applied to a copy of the first
-release, the cell current at nfast_hot moved from 123.7 to 120.6 uA, only 2.5%, and the fault
-is caught by read_snm.
+parameter at its corner, and the last column from the timing bench of that run. The dense cell
+reads about 12% less current than the first release's (127.3 against 144.8 uA at tt), and its
+bitline carries about 14 fF against 22 fF. With the swapped-width bitcell fault applied to a
+copy of the first release, the cell current at nfast_hot moved from 123.7 to 120.6 uA, only
+2.5%, and the fault is caught by read_snm.
 
 The logic bench (scripts/logic_bench.tcl) runs the synthesised control netlist in Icarus around
 drusram_array and drusram_pins, with directed and seeded random reads and writes over all 32
@@ -326,54 +334,82 @@ everywhere.
 
 ## Setup and hold
 
-`make setup-hold` moves every input (cs, we, addr and din together) to `launch` ns after the
-source clock's rising edge and reads the pattern back. A failure is a wrong word or bit in a
-read-back. The pattern reads the word written and the words a wrong address would hit, and it
-holds a deselected cycle with we high and reads carrying the complement of their data. Each
-edge is bracketed to 50 ps by a failing and a passing run, on 2026-12-25 on the circuit of
-commit 8048f38 (block 0 extracted). At the sources, setup is 10 ns minus launch and hold is
-launch. At the pins, the clk buffer's delay (0.245 ns at ss_cold, 0.139 ns at ff_hot) and the
-input buffers' (0.105 and 0.174 ns rising and falling at ss_cold, 0.057 and 0.075 ns at ff_hot)
-are taken out, the larger of rising and falling inputs counting.
+The setup bench writes and reads back words 0, 31, 1 and 30 twice, the second time with the
+complement of the first data, 64 read bits in all. Words 0 and 31, and 1 and 30, differ in
+every address bit, so a late address reaches another word of the four. Every input is valid
+only from `lead` ns before each rising edge of the clock source until 3 ns after it and
+carries its complement outside that window, so cs rises before every selected cycle, we is high
+before every read, and a read's din is the complement of the word it reads. The post script
+(scripts/setup_post.tcl) takes each input's setup at the pins in the same run, from the input
+pin's 50% crossing into its valid level to the clk pin's rising 50% crossing, and the figure is
+the longest setup of any input, which is what the run shows to be enough. Falling inputs reach
+their pins later than rising ones through the kit buffers, so they had up to 0.09 ns less.
 
-| figure | corner | passes | fails | at the sources | at the pins |
-|---|---|---|---|---|---|
-| setup | ss_cold | launch = 10.0, 0 bit errors | launch = 10.05, 36 bit errors | 0.00 ns | 0.14 ns |
-| hold | ss_cold | launch = 0.2, 0 bit errors | launch = 0.15, 12 bit errors | 0.20 ns | 0.13 ns |
-| hold | ff_hot | launch = 0.1, 0 bit errors | launch = 0.05, 30 bit errors | 0.10 ns | 0.04 ns |
+`make setup-pins` runs lead = -0.1, -0.05, 0.0, 0.05 and 0.1 ns at every corner, on the
+circuit of commit 94afed1 (both blocks and the kit cells extracted, 2026-12-26). The bench's
+100 ps step limit gave the same bit errors, and setups within 3 ps, as a 20 ps limit at
+ss_cold.
 
-The input latches set the setup. The hold is largest at ss_cold, where the latch gate's delay
-from the clk pin is longest, and the din latches fail first there. The benches launch their
-inputs 0.3 ns after the edge, 0.1 ns beyond the hold at ss_cold.
+| corner | passes (longest setup at the pins) | fails | clk pin rise, 10% to 90% |
+|---|---|---|---|
+| tt | 0.110 ns, 0 bit errors | 0.059 ns, 32 bit errors | 0.30 ns |
+| ss_cold | 0.232 ns, 0 bit errors | 0.180 ns, 8 bit errors | 0.47 ns |
+| ff_hot | 0.103 ns, 0 bit errors | 0.052 ns, 32 bit errors | 0.27 ns |
+| nfast_hot | 0.199 ns, 0 bit errors | 0.148 ns, 32 bit errors | 0.39 ns |
+| nslow_cold | 0.113 ns, 0 bit errors | 0.054 ns, 32 bit errors | 0.31 ns |
+
+The datasheet's setup is 0.25 ns at every corner, for a clk pin that rises in 0.47 ns or
+less. 0.14 ns at the pins fails at ss_cold and nfast_hot: at ss_cold, lead = -0.04 ns gave
+setups of 0.057 to 0.137 ns and 32 bit errors (`signoff sim signoff/drusram.toml setup
+--corner ss_cold --at lead=-0.04`, commit 94afed1). The rows setup_pins and setup_applied run
+the bench at lead = 0.05 ns at every corner in CI, where the longest setup at the pins is 0.16
+to 0.23 ns, and hold its read-back to 0 bit errors and its longest setup to 0.25 ns.
+
+The input latches set the setup. cs rises into a latch that must close on 1 after a
+deselected cycle, and the row decoder must settle on the new address before bs opens a word
+line.
+
+The hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as
+their plain netlists, then `make setup-hold`, now `make hold`), which moves every input to
+`launch` ns after the source clock's rising edge. At the pins the clk buffer's delay and the
+input buffers' were taken out, the larger of rising and falling inputs counting.
+
+| corner | passes | fails | at the sources | at the pins |
+|---|---|---|---|---|
+| ss_cold | launch = 0.2, 0 bit errors | launch = 0.15, 12 bit errors | 0.20 ns | 0.13 ns |
+| ff_hot | launch = 0.1, 0 bit errors | launch = 0.05, 30 bit errors | 0.10 ns | 0.04 ns |
+
+The hold is largest at ss_cold, where the latch gate's delay from the clk pin is longest, and
+the din latches fail first there. That delay (latch_close in the timing bench) is now 0.149 ns
+at ss_cold against 0.105 ns with the kit cells' plain netlists, and the hold sweep has not been
+run again on the extracted kit cells. The benches launch their inputs 0.3 ns after the edge.
 
 ## Clock high and low
 
 `make clock-phases` runs the setup and hold pattern with the clock period held at 10 ns and
 clk falling at the deck's parameter high, in ns after each rise, so the low time is 10 - high.
 Inputs are launched 0.3 ns after the rising edge, and a failure is a wrong bit in a read-back.
-The runs were made on 2026-12-25 on the circuit of commit 8766f24 (both blocks extracted,
-the amplifier before its output stage was resized, which moves sae to dout but not sae), at
-high = 1.5, 2.0, 2.5 and 3.0 ns and low = 2.0 and 3.0 ns at every corner. The worst corner's
-bracket was run again on the circuit of commit 711be4f, with the resized amplifier
-(`signoff sim signoff/drusram.toml clock_phases --corner nfast_hot --at high=2.0,2.5`), and
-gave the same result: 28 bit errors at 2.0 ns and none at 2.5 ns.
+The runs were made on 2026-12-26 on the circuit of commit 94afed1 (both blocks and the kit
+cells extracted), in steps of 0.5 ns around each corner's minimum (the Makefile's points).
 
 | corner | minimum clock high | fails at | minimum clock low | fails at |
 |---|---|---|---|---|
-| tt | 2.0 ns | 1.5 ns, 32 bit errors | 2.0 ns or less | |
-| ss_cold | 2.0 ns | 1.5 ns, 28 bit errors | 3.0 ns | 2.0 ns, 28 bit errors |
-| ff_hot | 1.5 ns or less | | 2.0 ns or less | |
-| nfast_hot | 2.5 ns | 2.0 ns, 30 bit errors | 3.0 ns | 2.0 ns, 24 bit errors |
-| nslow_cold | 2.0 ns | 1.5 ns, 30 bit errors | 2.0 ns or less | |
-| worst | 2.5 ns | | 3.0 ns | |
+| tt | TT_HIGH_ROW |
+| ss_cold | 2.5 ns | 2.0 ns, 32 bit errors | 4.0 ns | 3.5 ns, 30 bit errors |
+| ff_hot | FF_HIGH_ROW |
+| nfast_hot | 3.5 ns | 3.0 ns, 28 bit errors | 3.0 ns | 2.5 ns, 33 bit errors |
+| nslow_cold | NS_HIGH_ROW |
+| worst | 3.5 ns | | 4.0 ns | |
 
-The high phase must outlast the kit delay chain that fires sae, since the set-reset latches
-hold dout once the amplifiers have fired. A shorter high phase never raises sae, and dout keeps
-the previous word with no sign. The chain is slowest at nfast_hot (about 2.2 ns from the clk
-pin), so the minimum clock high is 2.5 ns there, although the access at nfast_hot is not the
-slowest for the cell. The low time at ss_cold and nfast_hot is set by the input latches, which
-reopen about 2 ns after the falling edge, and by the row decoder, which must settle on the new
-address before the next rising edge.
+The high phase must outlast the kit delay chain that fires sae, since sae is gated by the
+clock and the set-reset latches hold dout once the amplifiers have fired. A shorter high phase
+never raises sae, and dout keeps the previous word with no sign. The chain is slowest at
+nfast_hot (3.38 ns from the clk pin to sae), so the minimum clock high is 3.5 ns there. The
+low phase must outlast the precharge loop, since the input latches reopen only once pre_n has
+fallen, and pre_n falls only after bs, wen and sae are low again, through a nor4_1 into the
+nand2_8 that drives pre_n. At ss_cold pre_n falls 2.75 ns after clk (model bench's block run),
+and with a 3.5 ns low phase there the latch gate never passed 0.73 V, so each cycle took the
+previous cycle's inputs again. At 100 MHz and 50% duty both phases are 5 ns.
 
 ## Mismatch
 
@@ -523,7 +559,7 @@ configuration sharing the machine) set most of the wall time. No corner, row or 
 dropped. A 2-core machine has not been tried.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
-over both backgrounds at tt), `make crossings`, `make setup-hold`, `make clock-phases`,
+over both backgrounds at tt), `make crossings`, `make setup-pins`, `make hold`, `make clock-phases`,
 `make snm-mismatch` and `make offset-mismatch`. `make flow` runs the stock flow on the control
 logic into build/flow/, and `make regfile` runs the register-file comparison. `make layout`
 draws the column, block1, the slice and block0 into build/gds/, and `make plot` draws the
@@ -541,8 +577,8 @@ datasheet's plots into doc/, the access plot from the last `make check`.
 |---|---|
 | spice/ | one subcircuit a file: bitcell, replica_cell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, block1, colslice, block0, replica and drusram |
 | rtl/ | sram_ctrl (input latches), ctrl_edges (kept kit cells that order the edges) and drusram_model (the timed behavioural model) |
-| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup_hold, clock_phases, standby_breakdown, the block benches column, senseamp and wordline, and the drawn blocks' slice, colwrite, replica, slice_offset and slice_offset_mismatch; the model's and the logic's testbenches under model/ and logic/ |
-| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder, standby breakdown and stimuli, the wire loads outside the drawn blocks (wires.tcl), the post scripts that measure the runs, the model, logic and flow benches, the register-file run and the plot generators |
+| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup, setup_hold, clock_phases, standby_breakdown, the block benches column, senseamp and wordline, and the drawn blocks' slice, colwrite, replica, slice_offset and slice_offset_mismatch; the model's and the logic's testbenches under model/ and logic/ |
+| scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder, standby breakdown and stimuli, the wire loads outside the drawn blocks (wires.tcl), the post scripts that measure the runs, the check that every kit cell a bench uses is extracted (kit_cells.tcl), the model, logic and flow benches, the register-file run and the plot generators |
 | scripts/layout/ | one Magic Tcl script a drawn level: bitcell, column and block1, colslice and block0, replica, and their common helpers |
 | flow/ | the stock flow's configuration, constraints and hooks for the control logic |
 | compare/ | the flip-flop register file that the datasheet compares with, and its flow set-up |

@@ -93,54 +93,66 @@ kickback onto the floating data line.
 
 ## Timing
 
-Times are from the clk pin at 50%. The access, sae to dout and write figures come from the
-timing bench in the `.ci/run` named in the Runs table (whole macro on transistors, both blocks
-extracted). The setup and hold figures come from `make setup-hold` on the first release
-(commit 8048f38, block 0 extracted), which has not been run again on the dense array, and the
-clock high and low figures from `make clock-phases` (both blocks extracted).
+Times are from the clk pin at 50%. The access, clk to sae, sae to dout and write figures come
+from the timing bench in the `.ci/run` named in the Runs table (whole macro on transistors, both
+blocks and the kit cells extracted). The setup comes from `make setup-pins` and the clock high
+and low from `make clock-phases`, both on the circuit of commit 94afed1 with the same views. The
+hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as their
+plain netlists), which has not been run again.
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
-| setup of cs, we, addr, din | not run | 0.14 ns | not run | not run | not run |
+| setup of cs, we, addr, din | 0.11 ns | 0.23 ns | 0.10 ns | 0.20 ns | 0.11 ns |
 | hold of cs, we, addr, din | not run | 0.13 ns | 0.04 ns | not run | not run |
-| access, clk to dout at 50% | 2.11 ns | 2.39 ns | 1.58 ns | 2.82 ns | 2.54 ns |
-| sae to dout at 50% | 0.433 ns | 0.667 ns | 0.326 ns | 0.554 ns | 0.549 ns |
+| clk pin rise, 10% to 90%, in the setup runs | 0.30 ns | 0.47 ns | 0.27 ns | 0.39 ns | 0.31 ns |
+| access, clk to dout at 50% | 2.93 ns | 3.32 ns | 2.12 ns | 3.93 ns | 3.60 ns |
+| clk to sae at 50% | 2.50 ns | 2.64 ns | 1.79 ns | 3.38 ns | 3.05 ns |
+| sae to dout at 50% | 0.437 ns | 0.680 ns | 0.325 ns | 0.558 ns | 0.551 ns |
 | sae to dout, first release | 0.500 ns | 0.751 ns | 0.377 ns | 0.632 ns | 0.628 ns |
-| minimum clock high | 2.0 ns | 2.0 ns | 1.5 ns or less | 2.5 ns | 2.0 ns |
-| minimum clock low | 2.0 ns or less | 3.0 ns | 2.0 ns or less | 3.0 ns | 2.0 ns or less |
-| write, word line to cell node at 50% | 0.172 ns | 0.263 ns | 0.128 ns | 0.195 ns | 0.238 ns |
+| minimum clock high | TT_HIGH | 2.5 ns | FF_HIGH | 3.5 ns | NS_HIGH |
+| minimum clock low | TT_LOW | 4.0 ns | FF_LOW | 3.0 ns | NS_LOW |
+| write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
-The access limit is 4.0 ns at every corner, and the worst access, 2.82 ns at nfast_hot, also
-meets the stretch target of 3.0 ns. sae to dout is held within the first release's 0.745 ns (the
-row sae_dout), although every pfet of the amplifier that is off in standby is now l = 0.2 um.
-The first release's figures come from its timing bench (commit 656d634), measured again with
-the present post script. The setup and hold sweep moves every input together and
-brackets each edge to 50 ps. The hold is largest at ss_cold, where the latch gate's delay from
-the clk pin is longest, so 0.13 ns is the hold to design to. Setup was swept at ss_cold only.
-The clock high and low sweep keeps the period at 10 ns, moves the falling edge and reads the
-setup and hold pattern back at high = 1.5, 2.0, 2.5 and 3.0 ns and low = 2.0 and 3.0 ns, and a
-figure is the shortest phase that passed with no bit error (`make clock-phases` on the circuit
-of commit 8766f24, both blocks extracted, and at nfast_hot again on commit 711be4f with the
-resized amplifier, to the same result). The worst corner gives the clock's limits: at least
-2.5 ns high (nfast_hot, where 2.0 ns gave 30 bit errors) and 3.0 ns low (ss_cold and
-nfast_hot, where 2.0 ns failed). A high phase shorter than the sense enable delay never raises
-sae, and dout then keeps the previous word with no sign of the error.
+Design to a setup of 0.25 ns and a hold of 0.13 ns at every corner, a clock high of at least
+3.5 ns and a clock low of at least 4.0 ns. 0.14 ns of setup at the pins fails at ss_cold and
+nfast_hot. At 100 MHz with a 50% duty cycle the clock is 5 ns high and 5 ns low.
+
+The access limit is 4.0 ns at every corner, and the worst access is 3.93 ns at nfast_hot. The
+stretch access row of 3.0 ns is missed at nfast_hot, nslow_cold and ss_cold. The kit delay
+chain that fires sae sets the access everywhere, and its hvt cells are slowest at nfast_hot.
+sae to dout is held within the first release's 0.745 ns (the row sae_dout), although every
+pfet of the amplifier that is off in standby is now l = 0.2 um. The first release's figures
+come from its timing bench (commit 656d634, kit cells as their plain netlists), measured
+again with the present post script.
+
+In the setup runs every input is valid only from its setup before the clk pin's edge until
+3 ns after it, and carries its complement outside, so cs rises after a deselected cycle. A
+setup figure is the longest setup of any input at the pins in a run that read back all 64 bits
+correctly, with the next run 50 ps earlier failing. It holds for a clk pin that rises no slower
+than the figure in the next line. The hold is largest at ss_cold, where the latch gate's delay
+from the clk pin is longest. The clock high and low sweep keeps the period at 10 ns, moves the
+falling edge in steps of 0.5 ns and reads the setup and hold pattern back, and a figure is the
+shortest phase that passed with no bit error. A high phase shorter than the sense enable delay
+never raises sae, and dout then keeps the previous word with no sign of the error. A low phase
+too short for the precharge loop (pre_n falls 2.75 ns after clk at ss_cold) leaves the input
+latches closed, so the next cycle takes the previous cycle's inputs again. With a 3.5 ns low
+phase at ss_cold the latch gate stayed under 0.73 V.
 
 ## Read, write and stability
 
 The split is the smallest differential at the sense amplifier's inputs when sae crosses 50%,
 and the sae margin runs from the local word line at 90% to sae at 50%. Both come from the timing
-bench of the `.ci/run` in the Runs table, both blocks extracted. The read static noise margin is
-the smaller lobe of the bitcell's butterfly with both bitlines at vdd and the word line on,
-from the schematic bitcell in the same run.
+bench of the `.ci/run` in the Runs table, both blocks and the kit cells extracted. The read
+static noise margin is the smaller lobe of the bitcell's butterfly with both bitlines at vdd and
+the word line on, from the schematic bitcell in the same run.
 
 | figure | limit | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|---|
-| split at sae | at least 100 mV | 1473 mV | 527 mV | 1548 mV | 1339 mV | 1282 mV |
-| sae margin | | 0.91 ns | 0.46 ns | 0.65 ns | 1.31 ns | 1.06 ns |
+| split at sae | at least 100 mV | 1493 mV | 1332 mV | 1603 mV | 1342 mV | 1363 mV |
+| sae margin | | 1.64 ns | 1.22 ns | 1.13 ns | 2.31 ns | 2.00 ns |
 | read SNM | at least 150 mV | 335 mV | 356 mV | 270 mV | 232 mV | 391 mV |
-| write on eight drawn slices | at most 1.5 ns | 0.204 ns | 0.328 ns | 0.155 ns | 0.235 ns | 0.278 ns |
-| write on eight drawn columns | at most 1.5 ns | 0.180 ns | 0.288 ns | 0.135 ns | 0.205 ns | 0.248 ns |
+| write on eight drawn slices | at most 1.5 ns | SW_TT | SW_SS | SW_FF | SW_NF | SW_NS |
+| write on eight drawn columns | at most 1.5 ns | CW_TT | CW_SS | CW_FF | CW_NF | CW_NS |
 
 The last two lines are the rows slice_write and column_write of signoff/colslice.toml, eight
 extracted slices or columns side by side driven by a schematic word line driver and write
@@ -188,17 +200,18 @@ The histogram below is that 300-sample run of the drawn slice.
 Power is the macro's own vdd current at 100 MHz with alternating reads and writes over changing
 words and data, from the power bench (20 cycles), and standby is the vdd current 150 ns after
 the clock stops low with cs low. The bench stops in the worst data state, with the last read
-returning 0 in every bit and din held at 1 in every bit. Both blocks are extracted, in the
-`.ci/run` of the Runs table. The power bench runs at tt and ff_hot only.
+returning 0 in every bit and din held at 1 in every bit. Both blocks and the kit cells are
+extracted, in the `.ci/run` of the Runs table. The power bench runs at tt and ff_hot only.
 
 | figure | limit | tt | ff_hot |
 |---|---|---|---|
-| average power at 100 MHz | at most 0.6 mW at tt | 0.401 mW | 0.525 mW |
-| standby current | 500 nA at ff_hot (stretch) | 20.1 nA | 72.5 nA |
+| average power at 100 MHz | at most 0.6 mW at tt | 0.460 mW | 0.596 mW |
+| standby current | 500 nA at ff_hot (stretch) | 17.8 nA | 74.3 nA |
 
 The standby breakdown at ff_hot comes from a schematic macro with a supply for each group of
 cells, in each of the four states of dout and din (`make standby-breakdown`, 2026-12-25,
-circuit of commit ced3369, schematic). dout at 0 with din at 1 is the worst state.
+circuit of commit ced3369, schematic, kit cells as their plain netlists). dout at 0 with din at
+1 is the worst state.
 
 | group | dout 0, din 0 | dout 0, din 1 | dout 1, din 0 | dout 1, din 1 |
 |---|---|---|---|---|
@@ -287,28 +300,28 @@ which flags setup and hold violations. Its read access is
 
 where t_wl and t_sae run from the clk pin to the local word line and to sae, C_bl and C_dl are
 the bitline and data line capacitance, I_cell is the cell's read current, and t_sense and
-t_out take the amplifier from sae to its latch and on to dout. The setup (0.14 ns) and hold
-(0.13 ns, the ss_cold figure) of the setup and hold sweep hold at every corner.
+t_out take the amplifier from sae to its latch and on to dout. The pin checks flag a setup
+under 0.25 ns and a hold under 0.13 ns at every corner (Timing).
 
 The model bench measures every parameter at its corner: the cell current on the schematic
 bitcell, the capacitances from the blocks' extractions plus the gate and junction loads they do
-not hold, the word line and sae paths through the control netlist and the decoder on their
-real loads, and the amplifiers cut from block 0's extraction. It then compares the model's
-access with a short read on transistors. The table comes from the model bench in the `.ci/run`
-of the Runs table, which refits every parameter on the dense array.
+not hold, the word line and sae paths through the control netlist, with its kit cells
+extracted from their layout, and the decoder on their real loads, and the amplifiers cut from
+block 0's extraction. It then compares the model's access with a short read on transistors.
+The table comes from the model bench in the `.ci/run` of the Runs table.
 
 | corner | I_cell | C_bl | C_dl | t_wl | t_sae | t_sense | t_out | model access | short read | error | whole macro |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127.3 uA | 14.1 fF | 32.9 fF | 0.669 ns | 1.682 ns | 0.177 ns | 0.255 ns | 2.113 ns | 2.121 ns | 0.37% | 2.11 ns |
-| ss_cold | 84.6 uA | 15.4 fF | 34.6 fF | 1.104 ns | 1.721 ns | 0.267 ns | 0.401 ns | 2.388 ns | 2.406 ns | 0.77% | 2.39 ns |
-| ff_hot | 177.4 uA | 13.6 fF | 31.2 fF | 0.521 ns | 1.255 ns | 0.141 ns | 0.184 ns | 1.580 ns | 1.585 ns | 0.32% | 1.58 ns |
-| nfast_hot | 108.6 uA | 14.5 fF | 34.2 fF | 0.827 ns | 2.272 ns | 0.222 ns | 0.334 ns | 2.828 ns | 2.835 ns | 0.23% | 2.82 ns |
-| nslow_cold | 87.7 uA | 15.4 fF | 34.7 fF | 0.824 ns | 1.995 ns | 0.226 ns | 0.316 ns | 2.537 ns | 2.549 ns | 0.47% | 2.54 ns |
+| tt | 127.3 uA | 14.1 fF | 32.9 fF | 0.755 ns | 2.500 ns | 0.179 ns | 0.256 ns | 2.934 ns | 2.941 ns | 0.23% | 2.93 ns |
+| ss_cold | 84.6 uA | 15.4 fF | 34.6 fF | 1.258 ns | 2.640 ns | 0.271 ns | 0.401 ns | 3.312 ns | 3.328 ns | 0.49% | 3.32 ns |
+| ff_hot | 177.4 uA | 13.6 fF | 31.2 fF | 0.581 ns | 1.796 ns | 0.142 ns | 0.182 ns | 2.120 ns | 2.124 ns | 0.18% | 2.12 ns |
+| nfast_hot | 108.6 uA | 14.5 fF | 34.2 fF | 0.929 ns | 3.380 ns | 0.224 ns | 0.335 ns | 3.940 ns | 3.947 ns | 0.17% | 3.93 ns |
+| nslow_cold | 87.7 uA | 15.4 fF | 34.7 fF | 0.939 ns | 3.052 ns | 0.230 ns | 0.317 ns | 3.598 ns | 3.608 ns | 0.29% | 3.60 ns |
 
 The short read keeps the clk buffer, the control netlist, the decoder, block 0's word line
-drivers and both blocks' extractions as transistors. The last column is the timing bench on the whole macro, for comparison. The
-split reaches 100 mV within 60 ps of the word line at every corner, so sae sets the access
-everywhere and the split term never does.
+drivers and both blocks' extractions as transistors. The last column is the timing bench on
+the whole macro, for comparison. The split reaches 100 mV within 60 ps of the word line at
+every corner, so sae sets the access everywhere and the split term never does.
 
 ![access at each corner](access_corners.png)
 
@@ -329,9 +342,9 @@ pattern of alternating writes and reads.
 | figure | drusram | register file |
 |---|---|---|
 | area | about 4,750 um2, sum of the parts (both blocks drawn, 3,087 um2) | 20,365 um2 of core, 11,801 um2 of cells |
-| average power at 100 MHz, alternating reads and writes, tt | 0.401 mW (transistors, both blocks extracted) | 2.516 mW (estimate from the flow's power report) |
-| read access | 2.82 ns worst (transistors) | a clock edge and a flip-flop's clk to Q |
-| standby | 20.1 nA at tt, 72.5 nA at ff_hot, worst data state (transistors) | 4.8 nW of leakage at tt (Liberty) |
+| average power at 100 MHz, alternating reads and writes, tt | 0.460 mW (transistors, both blocks and the kit cells extracted) | 2.516 mW (estimate from the flow's power report) |
+| read access | 3.93 ns worst (transistors) | a clock edge and a flip-flop's clk to Q |
+| standby | 17.8 nA at tt, 74.3 nA at ff_hot, worst data state (transistors) | 4.8 nW of leakage at tt (Liberty) |
 
 The register file's power is an estimate from Liberty tables and counts no glitches. Its clock
 tree and its flip-flops' own clock power make up about 88% of it, and a clock-gated register
@@ -346,9 +359,11 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
   is a clocked latch with no bias, so no stability or start-up analysis applies.
 - Every figure names the run that made it and whether it comes from the model, the schematic
   or the extracted layout. "Both blocks extracted" means that block 0 (eight drawn column
-  slices) and block 1 (eight drawn columns) are simulated from their layouts' extractions,
-  while the decoder, the word line drivers and the control logic are schematics with the wire
-  loads of scripts/wires.tcl. "Block 0 extracted" marks a figure of the first release.
+  slices) and block 1 (eight drawn columns) are simulated from their layouts' extractions, and
+  the control logic's kit cells and the benches' kit buffers and loads from the kit's own
+  layout, extracted by Magic, while the decoder and the word line drivers are schematics with
+  the wire loads of scripts/wires.tcl. "Block 0 extracted" marks a figure of the first
+  release, whose kit cells were the kit's plain netlists with no junction areas or wiring.
 
 ## Runs
 

@@ -215,6 +215,47 @@ one capacitor added or removed, which are not in the tree.
   instances landed in ctrl_edges and ngspice found no sram_ctrl. Modules are now split on
   endmodule.
 
+## Kit cells and pin timing
+
+The entries come from `signoff sim` runs of the timing, model, setup and clock_phases benches on
+the circuit of commit 94afed1 (2026-12-26), both blocks and the kit cells extracted, unless
+they name another run.
+
+- **Kit cells simulated without their layout.** Every bench took the sky130_fd_sc_hd cells of
+  the control (input latches, ordering gates and the sense enable chain) and the benches'
+  buffers and flip-flop loads from the kit's plain SPICE, which the control netlister copied in.
+  That netlist has no junction areas and none of the cells' wiring. Extracted from the kit's
+  layout by Magic, the cells are about half again slower, as the kit's Liberty is: at tt clk to
+  sae went from 1.682 to 2.500 ns and access from 2.11 to 2.93 ns. The model bench fitted its
+  delays and made its transistor read on the same plain cells, so model and read agreed within
+  0.8% while both were short. Against the model bench's transistor read on the extracted cells
+  (2.941, 3.328, 2.124, 3.947 and 3.608 ns at tt, ss_cold, ff_hot, nfast_hot and nslow_cold),
+  the model with the parameters documented for commit e9d059c (2.113, 2.388, 1.580, 2.828 and
+  2.537 ns) was 28.2, 28.2, 25.6, 28.4 and 29.7% short. signoff now extracts every kit cell
+  from the kit's layout in both configurations, the control netlister no longer copies the
+  plain cells, and the model bench refits every parameter on that view (0.17 to 0.49% at the
+  five corners). The circuit is unchanged. The stretch access row of 3.0 ns is now missed at
+  nfast_hot (3.93 ns), nslow_cold (3.60 ns) and ss_cold (3.32 ns), and the locked 4.0 ns row
+  is met with 0.07 ns to spare at nfast_hot.
+- **Model block run too short.** On the extracted cells pre_n falls 2.75 ns after clk's fall at
+  ss_cold (the precharge loop through the nor4_1 and nand2_8 of ctrl_edges), after the model
+  bench's block run had stopped, so the bench gave no figure there. The run now lasts 9.5 ns
+  after the edge.
+- **Setup taken at the sources, at one corner.** The datasheet's 0.14 ns setup came from the
+  first release's sweep at ss_cold only, which moved the inputs at their sources and took out
+  buffer delays measured in another run. With every input valid only from its setup before the
+  clk pin's edge and carrying its complement outside, so that cs rises after a deselected
+  cycle, setups of 0.057 to 0.137 ns at the pins gave 32 bit errors at ss_cold, and 0.18 ns
+  (longest input) still gave 8. The setup bench now measures each input's setup at the pins in
+  the same run. Its longest passing setup is 0.232 ns at ss_cold and 0.199 ns at nfast_hot, so
+  the datasheet and the model's pin checks carry 0.25 ns at every corner, and the rows
+  setup_pins and setup_applied hold it in CI.
+- **Clock high and low.** With the extracted kit cells, sae comes 3.38 ns after clk at nfast_hot,
+  and a 3.0 ns high phase gave 28 bit errors there, and pre_n falls 2.75 ns after clk's fall at
+  ss_cold, and a 3.5 ns low phase gave 30 bit errors there, because the input latches reopen
+  only after pre_n falls. The minimums are now HIGH_WORST ns high and LOW_WORST ns low
+  (`make clock-phases`), against 2.5 and 3.0 ns with the plain netlists.
+
 ## Benches
 
 - **Crossing figures missing from values.csv.** signoff writes only the figures that a row reads,
