@@ -310,27 +310,29 @@ source in scripts/wires.tcl.
 ## Crossings
 
 The timing bench and each block's shortest bench were run once at each crossing that the
-corner ranges allow, with `make crossings` on 2026-12-25, both blocks extracted: the timing and
-block benches on the circuit of commit 4b6edab, and sa_offset on commit e9a9cc4, with an earlier form of the
-offset deck that bisected with a longer timeline (17.23 mV at tt there, 16.99 mV at tt with the
-present deck in the `.ci/run` of commit 0bf1844); the crossings' offsets were not run again. Each figure comes from its run's spec/values.csv, and sa_offset is the sigma of the
-row's 30 samples at the crossing. The bitcell bench carries no wire load, so signoff refuses it
-at the two wire crossings.
+corner ranges allow, with `make crossings` on the circuit of commit 94afed1 (2026-12-26, both
+blocks and the kit cells extracted). Each figure comes from its run's spec/values.csv, and
+sa_offset is the sigma of the row's 30 samples at the crossing. The bitcell bench carries no
+wire load, so signoff refuses it at the two wire crossings.
 
 | crossing | run | access | split | write | sae margin | sae to dout | read SNM | offset sigma | restore | sense | wl fall |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | `--corner ss_cold --at vdd=1.98` | 1.49 ns | 748 mV | 0.164 ns | 0.338 ns | 0.388 ns | 409 mV | 15.57 mV | 0.464 ns | 0.332 ns | 0.124 ns |
-| ss, 1.62 V, 85 C | `--corner ss_cold --at temp=85` | 2.48 ns | 700 mV | 0.292 ns | 0.688 ns | 0.658 ns | 344 mV | 16.50 mV | 0.579 ns | 0.534 ns | 0.188 ns |
-| ff, 1.62 V, 85 C | `--corner ff_hot --at vdd=1.62` | 2.26 ns | 1326 mV | 0.177 ns | 0.970 ns | 0.482 ns | 264 mV | 18.39 mV | 0.404 ns | 0.423 ns | 0.130 ns |
-| ff, 1.98 V, -40 C | `--corner ff_hot --at temp=-40` | 1.43 ns | 1580 mV | 0.110 ns | 0.559 ns | 0.290 ns | 326 mV | 16.35 mV | 0.342 ns | 0.264 ns | 0.090 ns |
-| ff_hot, wire 1.11 | `--corner ff_hot --at wire=1.11` | 1.58 ns | 1526 mV | 0.132 ns | 0.649 ns | 0.327 ns | not run | 19.43 mV | 0.363 ns | 0.305 ns | 0.097 ns |
-| ss_cold, wire 0.89 | `--corner ss_cold --at wire=0.89` | 2.39 ns | 597 mV | 0.260 ns | 0.474 ns | 0.665 ns | not run | 13.69 mV | 0.619 ns | 0.498 ns | 0.194 ns |
+| ss, 1.98 V, -40 C | `--corner ss_cold --at vdd=1.98` | 2.02 ns | 1562 mV | 0.165 ns | 0.780 ns | 0.389 ns | 409 mV | 15.36 mV | 0.467 ns | 0.336 ns | 0.127 ns |
+| ss, 1.62 V, 85 C | `--corner ss_cold --at temp=85` | 3.42 ns | 1303 mV | 0.293 ns | 1.472 ns | 0.666 ns | 344 mV | no figure | 0.586 ns | 0.536 ns | 0.191 ns |
+| ff, 1.62 V, 85 C | `--corner ff_hot --at vdd=1.62` | 3.09 ns | 1342 mV | 0.178 ns | 1.715 ns | 0.484 ns | 264 mV | 18.46 mV | 0.407 ns | 0.425 ns | 0.132 ns |
+| ff, 1.98 V, -40 C | `--corner ff_hot --at temp=-40` | 1.93 ns | 1599 mV | 0.112 ns | 1.009 ns | 0.288 ns | 326 mV | 16.49 mV | 0.346 ns | 0.267 ns | 0.092 ns |
+| ff_hot, wire 1.11 | `--corner ff_hot --at wire=1.11` | 2.12 ns | 1617 mV | 0.132 ns | 1.128 ns | 0.326 ns | not run | 19.42 mV | 0.366 ns | 0.308 ns | 0.098 ns |
+| ss_cold, wire 0.89 | `--corner ss_cold --at wire=0.89` | 3.31 ns | 1334 mV | 0.261 ns | 1.234 ns | 0.679 ns | not run | no figure | 0.626 ns | 0.504 ns | 0.198 ns |
 
-Every block works at every crossing, and every row and budget is met there except the offset
-sigma, which misses 12 mV at every crossing as it does at tt (signoff/pending). The sense
-enable margin (word line at 90% to sae at 50%) is smallest at ss with 1.98 V, where the chain
-of kit delay cells is fastest against the word line path. sae to dout stays within 0.745 ns
-everywhere.
+Every block works at every crossing, and every row is met there except the offset sigma, which
+misses 12 mV wherever it has a figure, as it does at tt (signoff/pending). The offset search
+gives no figure at ss with 1.62 V and 85 C (17 of 30 samples) or at ss_cold with wire 0.89
+(30 of 30), because its first trial, at 0 V of split, does not resolve within the deck's
+7.3 ns there. It fails the same way with the kit cells' plain netlists (two samples at ss_cold
+with wire 0.89), so the deck's window, not the view, is the cause, and it stays on the pending
+list. The sense enable margin (word line at 90% to sae at 50%) is smallest at ss with 1.98 V,
+where the chain of kit delay cells is fastest against the word line path. sae to dout stays
+within 0.745 ns everywhere, and access within 4.0 ns (3.42 ns at ss with 1.62 V and 85 C).
 
 ## Setup and hold
 
