@@ -345,7 +345,7 @@ errors everywhere. The findings, and what the dense array does about them:
        lines float through the mux from a precharged bitline and presets both signs. The
        extracted slice's offset runs over 300 samples as a make target.
      - slice_offset on the extracted slice (1.68 mV after a 0 and after a 1), the row
-       ``sa_offset`` (16.99 mV, missed and pending; 19.52 mV over 300 samples with
+       ``sa_offset`` (16.85 mV, missed and pending; 19.52 mV over 300 samples with
        ``make offset-mismatch``), and ``make slice-offset-mismatch`` (sigma 14.02 mV over 300
        samples, 95% upper bound 15.04 mV, missed).
 

@@ -244,7 +244,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$pattern eq "phases"} {
         puts $out ".param high=[format %g $half]"
     }
-    # At 0.05 ns the setup at the pins is 0.16 to 0.23 ns over the five corners,
+    # At 0.05 ns the setup at the pins is 0.15 to 0.23 ns over the five corners,
     # within the datasheet's 0.25 ns.
     if {$pattern eq "setup"} {
         puts $out ".param lead=0.05"

@@ -72,6 +72,23 @@ proc pwl_at {points t} {
     return $v
 }
 
+# Waveform table of signals, a dict of name to {t0 v0 t1 v1 ...} in ns, sampled
+# every step ns from 0 for count steps, as wave::read returns one
+proc pwl_table {signals step count} {
+    set names [linsert [dict keys $signals] 0 time]
+    set columns [lrepeat [llength $names] {}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $step}]
+        lset columns 0 end+1 [expr {$t * 1e-9}]
+        set c 1
+        foreach name [dict keys $signals] {
+            lset columns $c end+1 [pwl_at [dict get $signals $name] $t]
+            incr c
+        }
+    }
+    return [dict create names $names columns $columns]
+}
+
 # Runs a script in a child tclsh and returns {exit_code output}.
 proc run_script {args} {
     set code [catch {exec tclsh {*}$args 2>@1} output options]

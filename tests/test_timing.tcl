@@ -34,18 +34,7 @@ proc synthetic_timing {args} {
     foreach {name points} $args {
         dict set signals $name $points
     }
-    set names [linsert [dict keys $signals] 0 time]
-    set columns [lrepeat [llength $names] {}]
-    for {set i 0} {$i <= $::synthetic_points} {incr i} {
-        set t [expr {$i * 0.01}]
-        lset columns 0 end+1 [expr {$t * 1e-9}]
-        set c 1
-        foreach name [dict keys $signals] {
-            lset columns $c end+1 [pwl_at [dict get $signals $name] $t]
-            incr c
-        }
-    }
-    return [dict create names $names columns $columns]
+    return [pwl_table $signals 0.01 $::synthetic_points]
 }
 
 set timing_accesses {

@@ -44,9 +44,9 @@ the word line drivers are schematics with junction areas and the wire loads of
 scripts/wires.tcl. signoff marks a run as "on the schematic" whenever any block in it is a
 schematic, which is true of every whole-macro run here.
 
-The figures below come from the `.ci/run` of commit CICOMMIT on a clean clone on 2026-12-26,
-which ended SIGNOFF OPEN for drusram on the rows of signoff/pending. Worst is over the row's
-corners.
+The figures below come from the `.ci/run` of commit 12b602c on a clean clone on 2026-12-26,
+which ended SIGNOFF OPEN for drusram on the rows of signoff/pending and SIGNOFF PASS for
+colslice. Worst is over the row's corners.
 
 | row | limit | worst | corner of the worst | view |
 |---|---|---|---|---|
@@ -54,10 +54,10 @@ corners.
 | read access, clk to dout | 4.0 ns | 3.93 ns (3.32 ns at ss_cold) | nfast_hot | both blocks extracted |
 | bitline split at sae | 100 mV | 1332 mV | ss_cold | both blocks extracted |
 | write, word line to cell node | 1.5 ns | 0.264 ns | ss_cold | both blocks extracted |
-| write on eight drawn slices (colslice) | 1.5 ns | SLICEW ns | ss_cold | extracted |
-| write on eight drawn columns (colslice) | 1.5 ns | COLW ns | ss_cold | extracted |
+| write on eight drawn slices (colslice) | 1.5 ns | 0.328 ns | ss_cold | extracted |
+| write on eight drawn columns (colslice) | 1.5 ns | 0.288 ns | ss_cold | extracted |
 | read SNM | 150 mV | 232 mV | nfast_hot | schematic |
-| sense amplifier offset sigma, 30 samples, loaded as in the array | 12 mV | OFFSET mV, missed | tt | schematic |
+| sense amplifier offset sigma, 30 samples, loaded as in the array | 12 mV | 16.85 mV, missed | tt | schematic |
 | average power at 100 MHz | 0.6 mW | 0.460 mW | tt | both blocks extracted |
 | standby leakage, worst data state (stretch) | 500 nA | 74.3 nA | ff_hot | both blocks extracted |
 | read access (stretch) | 3.0 ns | 3.93 ns, missed at nfast_hot, nslow_cold and ss_cold | nfast_hot | both blocks extracted |
@@ -102,7 +102,7 @@ tt, ss_cold, ff_hot, nfast_hot and nslow_cold (schematic bitcell). Power at ff_h
 din 1).
 
 The offset row is missed: loaded as in the array, with its data lines floating through the mux
-from a bitline, the amplifier's offset sigma is OFFSET mV against 12 mV. Three changes to the
+from a bitline, the amplifier's offset sigma is 16.85 mV against 12 mV. Three changes to the
 amplifier did not bring it under (Design failures, and signoff/pending).
 
 Rows not yet met are listed in `signoff/pending`, which CI prints. The datasheet,
@@ -192,7 +192,7 @@ rules), LVS against its schematic and extraction in that run.
 | block0 (eight slices) | 2,219 um2 | |
 | block1 (eight columns) | 867.78 um2 | |
 | block0 and block1 | 3,086.8 um2 | 4,000 um2 |
-| replica column (`.ci/run` of commit 9a85cc5) | 168.89 um2 | 150 um2, missed |
+| replica column (`.ci/run` of commit 12b602c) | 168.89 um2 | 150 um2, missed |
 
 Against the specification's alternative, a 32x8 register file of sky130_fd_sc_hd flip-flops
 placed and routed by the same stock flow (`make regfile`, 2026-12-25), the macro's parts come
@@ -233,8 +233,9 @@ one row written and read in every bit and the split measured at bit 7, the heavi
 The macro's netlist does not use it yet, since ctrl_edges has no replica select or margin pin,
 so the macro's sae still comes from the kit delay chain.
 
-Figures from the `.ci/run` of commit 9a85cc5 (extracted replica and block 0; limit 100 mV,
-plan's window 150 to 600 mV, plan's word line to sae 0.4 ns):
+Figures from the `.ci/run` of commit 12b602c (extracted replica and block 0, the bench's kit
+drivers extracted, and the same to 1 mV and 1 ps as the `.ci/run` of commit 9a85cc5 with their
+plain netlists; limit 100 mV, plan's window 150 to 600 mV, plan's word line to sae 0.4 ns):
 
 | corner | split at bit 7 | split at bit 0 | word line to sae | word line to trip | trip to sae |
 |---|---|---|---|---|---|
@@ -361,15 +362,13 @@ ss_cold.
 | nslow_cold | 0.113 ns, 0 bit errors | 0.054 ns, 32 bit errors | 0.31 ns |
 
 The datasheet's setup is 0.25 ns at every corner, for a clk pin that rises in 0.47 ns or
-less. 0.14 ns at the pins fails at ss_cold and nfast_hot: at ss_cold, lead = -0.04 ns gave
-setups of 0.057 to 0.137 ns and 32 bit errors (`signoff sim signoff/drusram.toml setup
---corner ss_cold --at lead=-0.04`, commit 94afed1). The rows setup_pins and setup_applied run
-the bench at lead = 0.05 ns at every corner in CI, where the longest setup at the pins is 0.16
-to 0.23 ns, and hold its read-back to 0 bit errors and its longest setup to 0.25 ns.
-
-The input latches set the setup. cs rises into a latch that must close on 1 after a
-deselected cycle, and the row decoder must settle on the new address before bs opens a word
-line.
+less. 0.14 ns is not enough at ss_cold and nfast_hot, where runs in which no input had more
+than 0.137 ns (ss_cold, `signoff sim signoff/drusram.toml setup --corner ss_cold --at
+lead=-0.04`, commit 94afed1, 32 bit errors) or 0.148 ns (nfast_hot) failed. The rows
+setup_pins and setup_applied run the bench at lead = 0.05 ns at every corner in CI, where the
+longest setup at the pins is 0.15 to 0.23 ns (`.ci/run` of commit 12b602c), and hold its
+read-back to 0 bit errors and its longest setup to 0.25 ns. Every input moves at once in these
+runs, so they do not tell which input or path sets the setup.
 
 The hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as
 their plain netlists, then `make setup-hold`, now `make hold`), which moves every input to
@@ -396,11 +395,11 @@ cells extracted), in steps of 0.5 ns around each corner's minimum (the Makefile'
 
 | corner | minimum clock high | fails at | minimum clock low | fails at |
 |---|---|---|---|---|
-| tt | TT_HIGH_ROW |
+| tt | 2.5 ns | 2.0 ns, 32 bit errors | 2.0 ns | 1.5 ns, 32 bit errors |
 | ss_cold | 2.5 ns | 2.0 ns, 32 bit errors | 4.0 ns | 3.5 ns, 30 bit errors |
-| ff_hot | FF_HIGH_ROW |
+| ff_hot | 2.0 ns | 1.5 ns, 32 bit errors | 1.5 ns or less | |
 | nfast_hot | 3.5 ns | 3.0 ns, 28 bit errors | 3.0 ns | 2.5 ns, 33 bit errors |
-| nslow_cold | NS_HIGH_ROW |
+| nslow_cold | 3.0 ns | 2.5 ns, 36 bit errors | 2.5 ns | 2.0 ns, 36 bit errors |
 | worst | 3.5 ns | | 4.0 ns | |
 
 The high phase must outlast the kit delay chain that fires sae, since sae is gated by the
@@ -543,6 +542,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 9a85cc5 | 8 cores, 23 GB | 31.3 min | 173.2 core-min | the drawn replica column in colslice with its bench and fault; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 107 passed |
 | e250ce0 | 8 cores, 23 GB | 26.3 min | 175.3 core-min | eight signoff jobs at 2.5 GB each; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed |
 | bc5a3d6 | 8 cores, 23 GB | 27.0 min | 180.0 core-min (180.02) | review fixes, same circuit and layout; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed; 1 s of CPU over the budget |
+| 12b602c | 8 cores, 23 GB | 28.1 min | 190.3 core-min | kit cells from their extracted layout, setup bench at the pins at five corners; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 127 passed; 10 core-minutes over the budget |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -555,10 +555,12 @@ brought a sample from about 57 s to about 12 s of CPU. With eight signoff jobs, 
 whole-macro run is known to peak at 2.39 GB, the clean-clone run of commit e250ce0 took 26.3
 minutes and 175.3 core-minutes with the replica column, its bench and its fault in
 signoff/colslice.toml, but the run of commit bc5a3d6, with the same circuit and layout, took
-27.0 minutes and 180.02 core-minutes, a second of CPU over, so the CPU margin is within the
-spread between runs (ci_budget in signoff/pending). The five marches (20 to 23 minutes each, eight runs and the drawn blocks'
-configuration sharing the machine) set most of the wall time. No corner, row or step was
-dropped. A 2-core machine has not been tried.
+27.0 minutes and 180.02 core-minutes, a second of CPU over. The run of commit 12b602c, with the
+kit cells taken from their extracted layout and the setup bench at five corners (about 3
+minutes each), took 28.1 minutes and 190.3 core-minutes, 10 core-minutes over
+(ci_budget in signoff/pending). The five marches (20 to 23 minutes each, eight runs and the
+drawn blocks' configuration sharing the machine) set most of the wall time. No corner, row or
+step was dropped. A 2-core machine has not been tried.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
 over both backgrounds at tt), `make crossings`, `make setup-pins`, `make hold`, `make clock-phases`,

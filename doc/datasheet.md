@@ -73,11 +73,12 @@ dout        ==previous read==================X==new data, held================
                         |<----- access ----->|
 ```
 
-The read of word 30 at ss_cold below comes from the timing bench with both blocks extracted
-(`make doc/read_ss_cold.png` on commit 79c42d0). The clk trace is the pin behind its kit
-buffer, dout0 is one output into its load, and dl0 and dlb0 are one bit's data lines at the
-sense amplifier's inputs. The step of about 0.25 V on dl0 as sae rises is the amplifier's
-kickback onto the floating data line.
+The read of word 30 at ss_cold below comes from the timing bench of the `.ci/run` of commit
+12b602c, both blocks and the kit cells extracted, drawn by scripts/plot_read.tcl. The clk trace
+is the pin behind its kit buffer, dout0 is one output into its load, and dl0 and dlb0 are one
+bit's data lines at the sense amplifier's inputs. The step of about 0.16 V on dl0 as sae rises
+is the amplifier's kickback onto the floating data line. sae comes from the kit delay chain,
+long after the split has passed 1 V.
 
 ![read at ss_cold](read_ss_cold.png)
 
@@ -98,7 +99,9 @@ from the timing bench in the `.ci/run` named in the Runs table (whole macro on t
 blocks and the kit cells extracted). The setup comes from `make setup-pins` and the clock high
 and low from `make clock-phases`, both on the circuit of commit 94afed1 with the same views. The
 hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as their
-plain netlists), which has not been run again.
+plain netlists), which has not been run again. With the kit cells extracted the latch gate
+closes 0.149 ns after the clk pin at ss_cold, 44 ps later than with their plain netlists, which
+adds to the hold needed there.
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
@@ -109,8 +112,8 @@ plain netlists), which has not been run again.
 | clk to sae at 50% | 2.50 ns | 2.64 ns | 1.79 ns | 3.38 ns | 3.05 ns |
 | sae to dout at 50% | 0.437 ns | 0.680 ns | 0.325 ns | 0.558 ns | 0.551 ns |
 | sae to dout, first release | 0.500 ns | 0.751 ns | 0.377 ns | 0.632 ns | 0.628 ns |
-| minimum clock high | TT_HIGH | 2.5 ns | FF_HIGH | 3.5 ns | NS_HIGH |
-| minimum clock low | TT_LOW | 4.0 ns | FF_LOW | 3.0 ns | NS_LOW |
+| minimum clock high | 2.5 ns | 2.5 ns | 2.0 ns | 3.5 ns | 3.0 ns |
+| minimum clock low | 2.0 ns | 4.0 ns | 1.5 ns or less | 3.0 ns | 2.5 ns |
 | write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
 Design to a setup of 0.25 ns and a hold of 0.13 ns at every corner, a clock high of at least
@@ -134,7 +137,7 @@ from the clk pin is longest. The clock high and low sweep keeps the period at 10
 falling edge in steps of 0.5 ns and reads the setup and hold pattern back, and a figure is the
 shortest phase that passed with no bit error. A high phase shorter than the sense enable delay
 never raises sae, and dout then keeps the previous word with no sign of the error. A low phase
-too short for the precharge loop (pre_n falls 2.75 ns after clk at ss_cold) leaves the input
+too short for the precharge loop (pre_n falls 2.75 ns after clk falls, at ss_cold) leaves the input
 latches closed, so the next cycle takes the previous cycle's inputs again. With a 3.5 ns low
 phase at ss_cold the latch gate stayed under 0.73 V.
 
@@ -151,8 +154,8 @@ the word line on, from the schematic bitcell in the same run.
 | split at sae | at least 100 mV | 1493 mV | 1332 mV | 1603 mV | 1342 mV | 1363 mV |
 | sae margin | | 1.64 ns | 1.22 ns | 1.13 ns | 2.31 ns | 2.00 ns |
 | read SNM | at least 150 mV | 335 mV | 356 mV | 270 mV | 232 mV | 391 mV |
-| write on eight drawn slices | at most 1.5 ns | SW_TT | SW_SS | SW_FF | SW_NF | SW_NS |
-| write on eight drawn columns | at most 1.5 ns | CW_TT | CW_SS | CW_FF | CW_NF | CW_NS |
+| write on eight drawn slices | at most 1.5 ns | 0.204 ns | 0.328 ns | 0.155 ns | 0.235 ns | 0.278 ns |
+| write on eight drawn columns | at most 1.5 ns | 0.180 ns | 0.288 ns | 0.135 ns | 0.205 ns | 0.248 ns |
 
 The last two lines are the rows slice_write and column_write of signoff/colslice.toml, eight
 extracted slices or columns side by side driven by a schematic word line driver and write
@@ -176,8 +179,9 @@ search runs after a read of 0 and after a read of 1, and the figure is the worse
 The amplifier's decisions alone keep the bracket, which closes to 0.5 mV of split measured on
 the lines; the latch's time to resolve only places the next trials, about six a sample. Over
 the specification's 30 fixed-seed samples at tt the schematic amplifier gives a sigma of
-16.99 mV (`.ci/run` of commit 0bf1844; 16.9 mV on the earlier bisection), against a limit of
-12 mV, so the row is not met. `make offset-mismatch`, 300 samples of the same deck on commit
+16.85 mV (`.ci/run` of commit 12b602c, the deck's kit buffers and flip-flop extracted; 16.99 mV
+with their plain netlists in the `.ci/run` of commit 0bf1844), against a limit of 12 mV, so
+the row is not met. The search gives no figure at two slow crossings (README, Crossings). `make offset-mismatch`, 300 samples of the same deck on commit
 fb6daa9, gives a mean of 6.70 mV and a sigma of 19.52 mV (95% upper bound 20.94 mV). The
 first release's 9.8 mV came from a bench that drove the lines through 1 kohm, which held back
 the amplifier's own kickback. Three changes tried on the schematic (a longer drain equaliser,
@@ -270,8 +274,9 @@ driver of 6 um. It takes 168.89 um2, over its 150 um2 budget.
 
 The bench replica writes and reads one row in all eight bits of block 0, fires sae from the
 extracted replica, and takes the split at bit 7's amplifier, whose data line is the heaviest,
-when sae crosses 50%. The figures are from the `.ci/run` of commit 9a85cc5 (extracted replica
-and block 0). The limit is 100 mV; the plan's window is 150 to 600 mV, and its budget for word
+when sae crosses 50%. The figures are from the `.ci/run` of commit 12b602c (extracted replica
+and block 0, the bench's kit drivers extracted), the same to 1 mV and 1 ps as with their plain
+netlists in the `.ci/run` of commit 9a85cc5. The limit is 100 mV; the plan's window is 150 to 600 mV, and its budget for word
 line to sae is 0.4 ns.
 
 | corner | split, bit 7 | split, bit 0 | word line to sae | word line to trip | trip to sae |
@@ -369,17 +374,17 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 
 | run | what it gave |
 |---|---|
-| `.ci/run` of commit d4280ba, 2026-12-25, clean clone (the same figures as commit 114020b) | access, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, at every corner listed |
-| `.ci/run` of commit 9a85cc5, 2026-12-26, clean clone | the same figures as d4280ba, offset sigma over 30 samples with the faster search, the replica column's split, timing and area |
-| `make offset-mismatch` on commit fb6daa9 | the schematic amplifier's offset over 300 samples on the floating deck |
-| `make replica-mismatch` on commit f3b8db9 | the drawn replica's split under mismatch at ss_cold and ff_hot |
-| `signoff run signoff/colslice.toml` on the layout of commit c4d9af7 | areas, slice and column write, DRC and LVS of the drawn cells |
+| `.ci/run` of commit 12b602c, 2026-12-26, clean clone | access, clk to sae, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, the setup rows, the replica column's split, timing and area, at every corner listed, and the read and access plots |
+| `make setup-pins` on commit 94afed1, with `signoff sim signoff/drusram.toml setup --corner ss_cold --at lead=-0.04` | setup at the pins at five corners, and 0.14 ns failing at ss_cold |
+| `make clock-phases` on commit 94afed1 | minimum clock high and low at five corners |
+| `make offset-mismatch` on commit fb6daa9 (kit cells as their plain netlists) | the schematic amplifier's offset over 300 samples on the floating deck |
+| `make replica-mismatch` on commit f3b8db9 (kit cells as their plain netlists) | the drawn replica's split under mismatch at ss_cold and ff_hot |
+| `signoff run signoff/colslice.toml` on the layout of commit c4d9af7 | areas, DRC and LVS of the drawn cells |
 | slice_offset on the extracted slice, commits f4134df and 46765dd | the drawn amplifier's offset with no mismatch |
-| `make slice-offset-mismatch` on the layout of commit c4d9af7 | the drawn amplifier's offset over 300 samples |
-| `make standby-breakdown` on commit ced3369 | standby by group of cells |
-| `make clock-phases` on commit 8766f24, and nfast_hot again on 711be4f | minimum clock high and low at five corners |
-| the first release's timing bench, commit 656d634 | sae to dout before the pfets went to l = 0.2 um |
-| `make setup-hold` on commit 8048f38 (first release) | setup and hold |
+| `make slice-offset-mismatch` on the layout of commit c4d9af7 (kit cells as their plain netlists) | the drawn amplifier's offset over 300 samples |
+| `make standby-breakdown` on commit ced3369 (kit cells as their plain netlists) | standby by group of cells |
+| the first release's timing bench, commit 656d634 (kit cells as their plain netlists) | sae to dout before the pfets went to l = 0.2 um |
+| the first release's hold sweep, `make setup-hold` on commit 8048f38 (kit cells as their plain netlists) | hold |
 | `make snm-mismatch` on commit df959c9 | read SNM of the dense cell under mismatch |
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
 

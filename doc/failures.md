@@ -226,7 +226,8 @@ they name another run.
   buffers and flip-flop loads from the kit's plain SPICE, which the control netlister copied in.
   That netlist has no junction areas and none of the cells' wiring. Extracted from the kit's
   layout by Magic, the cells are about half again slower, as the kit's Liberty is: at tt clk to
-  sae went from 1.682 to 2.500 ns and access from 2.11 to 2.93 ns. The model bench fitted its
+  sae went from 1.682 to 2.500 ns and access from 2.11 to 2.93 ns (the plain figures from the
+  `.ci/run` of commit d4280ba). The model bench fitted its
   delays and made its transistor read on the same plain cells, so model and read agreed within
   0.8% while both were short. Against the model bench's transistor read on the extracted cells
   (2.941, 3.328, 2.124, 3.947 and 3.608 ns at tt, ss_cold, ff_hot, nfast_hot and nslow_cold),
@@ -253,8 +254,8 @@ they name another run.
 - **Clock high and low.** With the extracted kit cells, sae comes 3.38 ns after clk at nfast_hot,
   and a 3.0 ns high phase gave 28 bit errors there, and pre_n falls 2.75 ns after clk's fall at
   ss_cold, and a 3.5 ns low phase gave 30 bit errors there, because the input latches reopen
-  only after pre_n falls. The minimums are now HIGH_WORST ns high and LOW_WORST ns low
-  (`make clock-phases`), against 2.5 and 3.0 ns with the plain netlists.
+  only after pre_n falls. The minimums from `make clock-phases` are now 3.5 ns high at
+  nfast_hot and 4.0 ns low at ss_cold, against 2.5 and 3.0 ns with the plain netlists.
 
 ## Benches
 
