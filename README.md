@@ -486,7 +486,7 @@ Those verdicts belong to the first release, with its 29.4 um2 cell and block 1 o
 schematic. The dense array has not been run with `--release`. drusram misses the offset row on
 the bench that loads the amplifier as in the array, so it ends SIGNOFF OPEN on the rows of
 signoff/pending. colslice, now with the replica column, ends SIGNOFF PASS in CI (`.ci/run` of
-commit e250ce0), and `signoff run signoff/colslice.toml --release -j 4` on commit 85e94a8
+commits e250ce0 and 12b602c), and `signoff run signoff/colslice.toml --release -j 4` on commit 85e94a8
 (2026-12-26, started directly with GLIBC_TUNABLES=glibc.malloc.hugetlb=1, 7.5 minutes) ended
 SIGNOFF PASS: DRC, LVS and extraction of the five drawn cells, slice_write, column_write and
 replica_split at five corners, and both planted faults.

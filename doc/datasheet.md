@@ -101,7 +101,7 @@ and low from `make clock-phases`, both on the circuit of commit 94afed1 with the
 hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as their
 plain netlists), which has not been run again. With the kit cells extracted the latch gate
 closes 0.149 ns after the clk pin at ss_cold, 44 ps later than with their plain netlists, which
-adds to the hold needed there.
+may have moved the hold there.
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
