@@ -189,7 +189,8 @@ proc level {bit} {
 set hold_window 3.0
 
 proc setup_points {values p count} {
-    global half period edge hold_window
+    global period edge hold_window
+    set half [expr {$period / 2}]
     set points [list 0 [level [expr {1 - [lindex $values 1 $p]}]]]
     set old [expr {1 - [lindex $values 1 $p]}]
     for {set k 1} {$k < $count} {incr k} {

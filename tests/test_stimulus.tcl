@@ -172,3 +172,81 @@ case stimulus_high_parameter {
         error "cs not launched 0.3 ns after the edge"
     }
 }
+
+# SETUP PATTERN
+# Level of a pin of the setup pattern at t ns, with lead in ns: its PWL points
+# are ns values or the deck's expressions of lead.
+proc setup_level {points lead t} {
+    set times {}
+    foreach {time level} $points {
+        if {[regexp {^\{\(([0-9.]+)-lead\)\*1e-9\}$} $time -> base]} {
+            set time [expr {$base - $lead}]
+        } elseif {[regexp {^([0-9.]+)n?$} $time -> base]} {
+            set time $base
+        } else {
+            error "cannot read the time '$time'"
+        }
+        lappend times $time [expr {$level eq "{vdd}" ? 1.0 : 0.0}]
+    }
+    return [pwl_at $times $t]
+}
+
+case stimulus_setup_window {
+    # every input holds its cycle's level from lead before the edge to 3 ns after
+    # it, and its complement just before the window
+    set cycles [pattern_setup]
+    set values [pin_values $cycles]
+    set count [llength $cycles]
+    foreach lead {0.05 -0.1} {
+        for {set p 0} {$p < [llength $pins]} {incr p} {
+            set points [setup_points $values $p $count]
+            for {set k 1} {$k < $count} {incr k} {
+                set rise [expr {5.0 + 10.0 * $k}]
+                set valid [lindex $values $k $p]
+                foreach t [list [expr {$rise - $lead + 0.06}] [expr {$rise + 2.94}]] {
+                    expect_equal [setup_level $points $lead $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lead $lead"
+                }
+                expect_equal [setup_level $points $lead [expr {$rise - $lead - 0.06}]] [expr {double(1 - $valid)}] \
+                    "[lindex $pins $p] before the window of cycle $k, lead $lead"
+            }
+        }
+    }
+}
+
+case stimulus_setup_shows_every_late_input {
+    # a late input leaves its latch on the complement: for each pin and each
+    # direction into the valid level, some read must change
+    set cycles [pattern_setup]
+    set values [pin_values $cycles]
+    set none [lrepeat [llength $values] {}]
+    set clean [model_run $values $none]
+    set reads {}
+    for {set k 0} {$k < [llength $cycles]} {incr k} {
+        if {[lindex $cycles $k 0] eq "r"} {
+            lappend reads $k
+            expect_equal [lindex $clean $k] [expr {[lindex $cycles $k 2]}] "clean read in cycle $k"
+        }
+    }
+    expect_equal [llength $reads] 8 "reads"
+    set hidden {}
+    for {set p 0} {$p < [llength $pins]} {incr p} {
+        foreach level {0 1} {
+            set faulty $values
+            set moved 0
+            for {set k 1} {$k < [llength $values]} {incr k} {
+                if {[lindex $values $k $p] == $level} {
+                    lset faulty $k $p [expr {1 - $level}]
+                    incr moved
+                }
+            }
+            if {$moved == 0} {
+                continue
+            }
+            set seen [model_run $faulty $none]
+            if {[lmap k $reads {lindex $seen $k}] eq [lmap k $reads {lindex $clean $k}]} {
+                lappend hidden "[lindex $pins $p] late into $level"
+            }
+        }
+    }
+    expect_equal $hidden {} "late inputs that no read shows"
+}

@@ -368,7 +368,11 @@ lead=-0.04`, commit 94afed1, 32 bit errors) or 0.148 ns (nfast_hot) failed. The 
 setup_pins and setup_applied run the bench at lead = 0.05 ns at every corner in CI, where the
 longest setup at the pins is 0.15 to 0.23 ns (`.ci/run` of commit 12b602c), and hold its
 read-back to 0 bit errors and its longest setup to 0.25 ns. Every input moves at once in these
-runs, so they do not tell which input or path sets the setup.
+runs, so they do not tell which input or path sets the setup. The pattern has one blind spot,
+found by its model test and kept as a listed miss in tests/misses.txt: one of addr[4:1]
+captured late in every cycle would only rename the four words, and no read tells it. In the
+same model test a late cs, we, addr0 or din bit, each held by the same kind of kit latch,
+changes a read.
 
 The hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as
 their plain netlists, then `make setup-hold`, now `make hold`), which moves every input to
