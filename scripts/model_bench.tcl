@@ -727,6 +727,11 @@ proc model::main {} {
         dataline_ff [dict get $parameters C_DL_FF] \
         clk_wl_ns [expr {[dict get $parameters T_CLK_BS_NS] + [dict get $parameters T_BS_WL_NS]}] \
         clk_sae_ns [dict get $parameters T_CLK_SAE_NS] \
+        clk_pre_ns [dict get $parameters T_CLK_PRE_NS] \
+        clk_bs_ns [dict get $parameters T_CLK_BS_NS] \
+        bs_wl_ns [dict get $parameters T_BS_WL_NS] \
+        clk_off_ns [dict get $parameters T_CLK_OFF_NS] \
+        off_pre_ns [dict get $parameters T_OFF_PRE_NS] \
         split_ns [expr {$split * $ns}] \
         sense_ns [dict get $parameters T_SA_NS] \
         output_ns [dict get $parameters T_OUT_NS] \

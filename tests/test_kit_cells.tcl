@@ -15,6 +15,9 @@ proc config_decks {config} {
 }
 
 case kit_cells_drusram_extracted {
+    if {[llength [config_decks signoff/drusram.toml]] < 10} {
+        error "only [llength [config_decks signoff/drusram.toml]] decks found in drusram's configuration"
+    }
     set files [concat [config_decks signoff/drusram.toml] \
         [file join $root benches harness.sp] [file join $root scripts model_bench.tcl] \
         [file join $root build spice sram_ctrl.spice]]
@@ -27,6 +30,9 @@ case kit_cells_drusram_extracted {
 
 case kit_cells_colslice_extracted {
     set files [config_decks signoff/colslice.toml]
+    if {[llength $files] < 5 || [llength [kit_cells::used $files]] < 5} {
+        error "[llength $files] decks and [llength [kit_cells::used $files]] kit cells found in colslice's benches"
+    }
     expect_equal [kit_cells::missing [file join $root signoff colslice.toml] $files] {} \
         "kit cells of colslice's benches not extracted"
 }
