@@ -347,7 +347,8 @@ before every read, and a read's din is the complement of the word it reads. The 
 (scripts/setup_post.tcl) takes each input's setup at the pins in the same run, from the input
 pin's 50% crossing into its valid level to the clk pin's rising 50% crossing, and the figure is
 the longest setup of any input, which is what the run shows to be enough. Falling inputs reach
-their pins later than rising ones through the kit buffers, so they had up to 0.09 ns less.
+their pins later than rising ones through the kit buffers, so they had up to 0.10 ns less
+(setup_min_ns against setup_ns).
 
 `make setup-pins` runs lead = -0.1, -0.05, 0.0, 0.05 and 0.1 ns at every corner, on the
 circuit of commit 94afed1 (both blocks and the kit cells extracted, 2026-12-26). The bench's
@@ -413,8 +414,10 @@ never raises sae, and dout keeps the previous word with no sign. The chain is sl
 nfast_hot (3.38 ns from the clk pin to sae), so the minimum clock high is 3.5 ns there. The
 low phase must outlast the precharge loop, since the input latches reopen only once pre_n has
 fallen, and pre_n falls only after bs, wen and sae are low again, through a nor4_1 into the
-nand2_8 that drives pre_n. At ss_cold pre_n falls 2.75 ns after clk (model bench's block run),
-and with a 3.5 ns low phase there the latch gate never passed 0.73 V, so each cycle took the
+nand2_8 that drives pre_n. At ss_cold pre_n falls 2.75 ns after clk falls (clk_off_ns and
+off_pre_ns of the model bench, 0.82 and 1.93 ns, `signoff sim signoff/drusram.toml model` on
+commit 9accde9), and with a 3.5 ns low phase there the latch gate never passed 0.73 V in that
+run's saved waveform, so each cycle took the
 previous cycle's inputs again. At 100 MHz and 50% duty both phases are 5 ns.
 
 ## Mismatch

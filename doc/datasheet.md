@@ -137,9 +137,10 @@ from the clk pin is longest. The clock high and low sweep keeps the period at 10
 falling edge in steps of 0.5 ns and reads the setup and hold pattern back, and a figure is the
 shortest phase that passed with no bit error. A high phase shorter than the sense enable delay
 never raises sae, and dout then keeps the previous word with no sign of the error. A low phase
-too short for the precharge loop (pre_n falls 2.75 ns after clk falls, at ss_cold) leaves the input
+too short for the precharge loop (pre_n falls 2.75 ns after clk falls at ss_cold, the model
+bench's clk_off_ns plus off_pre_ns on commit 9accde9) leaves the input
 latches closed, so the next cycle takes the previous cycle's inputs again. With a 3.5 ns low
-phase at ss_cold the latch gate stayed under 0.73 V.
+phase at ss_cold the latch gate stayed under 0.73 V in that run's saved waveform.
 
 ## Read, write and stability
 

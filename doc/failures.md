@@ -239,9 +239,10 @@ they name another run.
   nfast_hot (3.93 ns), nslow_cold (3.60 ns) and ss_cold (3.32 ns), and the locked 4.0 ns row
   is met with 0.07 ns to spare at nfast_hot.
 - **Model block run too short.** On the extracted cells pre_n falls 2.75 ns after clk's fall at
-  ss_cold (the precharge loop through the nor4_1 and nand2_8 of ctrl_edges), after the model
-  bench's block run had stopped, so the bench gave no figure there. The run now lasts 9.5 ns
-  after the edge.
+  ss_cold, through the precharge loop of ctrl_edges (nor4_1 into nand2_8): 0.82 ns to bs
+  falling and 1.93 ns on to pre_n, as the model bench now prints them (commit 9accde9). That
+  was after the model bench's block run had stopped, so the bench gave no figure there. The
+  run now lasts 9.5 ns after the edge.
 - **Setup taken at the sources, at one corner.** The datasheet's 0.14 ns setup came from the
   first release's sweep at ss_cold only, which moved the inputs at their sources and took out
   buffer delays measured in another run. With every input valid only from its setup before the
