@@ -46,8 +46,8 @@ schematic, which is true of every whole-macro run here.
 
 The figures below come from the `.ci/run` of commit 12b602c on a clean clone on 2026-12-26,
 which ended SIGNOFF OPEN for drusram on the rows of signoff/pending and SIGNOFF PASS for
-colslice. The `.ci/run` of commit 692db80, with the same circuit and benches, gave the same
-figures in every row. Worst is over the row's corners.
+colslice. The `.ci/run` of commits 692db80 and 03cd520, with the same circuit and benches, gave
+the same figures in every row. Worst is over the row's corners.
 
 | row | limit | worst | corner of the worst | view |
 |---|---|---|---|---|
@@ -552,6 +552,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | bc5a3d6 | 8 cores, 23 GB | 27.0 min | 180.0 core-min (180.02) | review fixes, same circuit and layout; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 111 passed; 1 s of CPU over the budget |
 | 12b602c | 8 cores, 23 GB | 28.1 min | 190.3 core-min | kit cells from their extracted layout, setup bench at the pins at five corners; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 127 passed; 10 core-minutes over the budget |
 | 692db80 | 8 cores, 23 GB | 29.9 min | 200.9 core-min | the setup pattern's tests and docs on 12b602c, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss; 21 core-minutes over the budget |
+| 03cd520 | 8 cores, 23 GB | 26.1 min | 178.5 core-min | the model bench prints its control edge delays, review fixes to tests and docs; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -566,9 +567,10 @@ minutes and 175.3 core-minutes with the replica column, its bench and its fault 
 signoff/colslice.toml, but the run of commit bc5a3d6, with the same circuit and layout, took
 27.0 minutes and 180.02 core-minutes, a second of CPU over. The run of commit 12b602c, with the
 kit cells taken from their extracted layout and the setup bench at five corners (about 3
-minutes each), took 28.1 minutes and 190.3 core-minutes, and the run of commit 692db80, with
-the same circuit and benches, 29.9 minutes and 200.9 core-minutes, 10 to 21 core-minutes over
-(ci_budget in signoff/pending). The five marches (20 to 24 minutes each, eight runs and the
+minutes each), took 28.1 minutes and 190.3 core-minutes, and the runs of commits 692db80 and
+03cd520, with the same circuit and benches, 29.9 minutes and 200.9 core-minutes, and 26.1
+minutes and 178.5 core-minutes. The spread between runs of one circuit is as wide as the
+margin, so the budget is met in one run of three (ci_budget in signoff/pending). The five marches (20 to 24 minutes each, eight runs and the
 drawn blocks' configuration sharing the machine) set most of the wall time, which is now at
 its 30-minute aim. No corner, row or
 step was dropped. A 2-core machine has not been tried.
