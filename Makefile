@@ -11,12 +11,12 @@ SHELL := /bin/bash
 GENERATED := spice/drusram.spice spice/row_decoder.spice
 STIM := build/stim
 STIMULI := $(STIM)/march_stim.sp $(STIM)/march_full_stim.sp $(STIM)/timing_stim.sp \
-	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/setup_hold_stim.sp $(STIM)/phases_stim.sp \
-	$(STIM)/setup_stim.sp
+	$(STIM)/power_stim.sp $(STIM)/march_full.sp $(STIM)/phases_stim.sp \
+	$(STIM)/setup_stim.sp $(STIM)/hold_stim.sp
 
 .PHONY: all ctrl stimuli test generated regenerate check signoff pending march march-full \
 	layout plot gnuplot snm-mismatch offset-mismatch slice-offset-mismatch replica-mismatch standby-breakdown crossings \
-	setup-pins hold hold-ss_cold hold-ff_hot clock-phases flow regfile clean
+	setup-pins hold-pins clock-phases flow regfile clean
 
 all: ctrl stimuli layout
 
@@ -51,10 +51,6 @@ $(STIM)/power_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< power $@ $(STIM)/power_accesses.txt
 
-$(STIM)/setup_hold_stim.sp: scripts/stimulus.tcl
-	@mkdir -p $(STIM)
-	tclsh $< setup_hold $@ $(STIM)/setup_hold_accesses.txt
-
 $(STIM)/phases_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< phases $@ $(STIM)/phases_accesses.txt
@@ -62,6 +58,10 @@ $(STIM)/phases_stim.sp: scripts/stimulus.tcl
 $(STIM)/setup_stim.sp: scripts/stimulus.tcl
 	@mkdir -p $(STIM)
 	tclsh $< setup $@ $(STIM)/setup_accesses.txt
+
+$(STIM)/hold_stim.sp: scripts/stimulus.tcl
+	@mkdir -p $(STIM)
+	tclsh $< hold $@ $(STIM)/hold_accesses.txt
 
 $(STIM)/march_full.sp: benches/march.sp
 	@mkdir -p $(STIM)
@@ -264,37 +264,30 @@ crossings: $(CROSSING_RUNS)
 	    if [ "$$code" != 0 ]; then echo "$${file%.status}: signoff sim exited $$code"; status=1; fi; \
 	done; exit $$status
 
-# SETUP AT THE PINS
-# Every input is valid from the deck's parameter lead, in ns before each rising
-# edge of the clock source, until 3 ns after it, and carries its complement
-# outside. The setup at the pins, from each input pin's 50% crossing to the clk
-# pin's, is measured in the same run, so each corner's points bracket it.
+# SETUP AND HOLD AT THE PINS
+# setup: every input is valid from the deck's parameter lead, in ns before each
+# rising edge of the clock source, until 3 ns after it, with the clk pin on a
+# clkbuf_4 alone. hold: every input is valid from 5 ns before each edge until the
+# deck's parameter lag, in ns after it, with the clk pin on the harness's buf_2.
+# Each input carries its complement outside its window. The setup or hold at the
+# pins, between each input pin's 50% crossing and the clk pin's, is measured in the
+# same run, so each corner's points bracket it.
 SETUP_OUT ?= build/setup
+HOLD_OUT ?= build/hold
 SETUP_JOBS ?= 1
 SETUP_CORNERS := tt ss_cold ff_hot nfast_hot nslow_cold
 SETUP_LEADS := -0.1,-0.05,0.0,0.05,0.1
+HOLD_LAGS := -0.1,-0.05,0.0,0.05,0.1
 
 setup-pins-%: ctrl stimuli layout
 	signoff sim $(CONFIG) setup --corner $* --at lead=$(SETUP_LEADS) -j $(SETUP_JOBS) --out $(SETUP_OUT)/$*
 
 setup-pins: $(foreach corner,$(SETUP_CORNERS),setup-pins-$(corner))
 
-# HOLD
-# Every input changes at the deck's parameter launch, in ns after the source
-# clock's rising edge, so hold is launch at the sources. Each list brackets an
-# edge, the first point failing and the second passing.
-SETUP_HOLD_OUT ?= build/setup_hold
-SETUP_HOLD_JOBS ?= 1
-HOLD_SS_COLD := 0.15,0.2
-HOLD_FF_HOT := 0.05,0.1
+hold-pins-%: ctrl stimuli layout
+	signoff sim $(CONFIG) hold --corner $* --at lag=$(HOLD_LAGS) -j $(SETUP_JOBS) --out $(HOLD_OUT)/$*
 
-hold-ss_cold: ctrl stimuli layout
-	signoff sim $(CONFIG) setup_hold --corner ss_cold --at launch=$(HOLD_SS_COLD) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ss_cold
-
-hold-ff_hot: ctrl stimuli layout
-	signoff sim $(CONFIG) setup_hold --corner ff_hot --at launch=$(HOLD_FF_HOT) -j $(SETUP_HOLD_JOBS) --out $(SETUP_HOLD_OUT)/hold_ff_hot
-
-hold: hold-ss_cold hold-ff_hot
+hold-pins: $(foreach corner,$(SETUP_CORNERS),hold-pins-$(corner))
 
 # CLOCK HIGH AND LOW
 # clk falls at the deck's parameter high, in ns after each rise, with the period

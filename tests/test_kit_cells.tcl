@@ -19,7 +19,8 @@ case kit_cells_drusram_extracted {
         error "only [llength [config_decks signoff/drusram.toml]] decks found in drusram's configuration"
     }
     set files [concat [config_decks signoff/drusram.toml] \
-        [file join $root benches harness.sp] [file join $root scripts model_bench.tcl] \
+        [file join $root benches harness.sp] [file join $root benches harness_fast_clk.sp] \
+        [file join $root benches macro_pins.sp] [file join $root scripts model_bench.tcl] \
         [file join $root build spice sram_ctrl.spice]]
     set missing [kit_cells::missing [file join $root signoff drusram.toml] $files]
     expect_equal $missing {} "kit cells of drusram's benches and control netlist not extracted"

@@ -38,6 +38,7 @@ case setup_known_answers {
     expect_near [dict get $figures setup_ns] 0.4 0.002 "longest setup"
     expect_near [dict get $figures setup_min_ns] 0.2 0.002 "shortest setup"
     expect_near [dict get $figures clk_rise_ns] 0.08 0.002 "clk rise"
+    expect_near [dict get $figures clk_rise_min_ns] 0.08 0.002 "fastest clk rise"
 }
 
 case setup_worst_both_orders {
@@ -89,7 +90,7 @@ case setup_script_garbled {
     set fh [open [file join $tmp accesses.txt] w]
     puts $fh "w 1 15.0 24.75 0 0x0f 1"
     close $fh
-    lassign [run_script [file join $::root scripts setup_post.tcl] [file join $tmp accesses.txt] \
+    lassign [run_script [file join $::root scripts setup_post.tcl] setup [file join $tmp accesses.txt] \
         [file join $::cases garbled.txt] [file join $::cases garbled.txt] 1.8] code output
     file delete -force $tmp
     if {$code == 0} {
@@ -98,4 +99,119 @@ case setup_script_garbled {
     if {[string match "*bit_errors*" $output]} {
         error "a garbled waveform printed a figure: $output"
     }
+}
+
+# SYNTHETIC HOLD
+# The same clk edge. Every input is valid from 10 ns and leaves its level after the
+# edge: cs at 15.3 ns (hold 0.3 ns), addr0 at 15.2 ns (0.2 ns), every other input at
+# 15.1 ns (0.1 ns), each in 20 ps, and returns at 20 ns, before the next edge.
+# Expected: hold 0.3 ns, shortest 0.1 ns.
+
+proc hold_ramp {t_mid level_valid level_after} {
+    return [list 0 $level_after 9.99 $level_after 10.01 $level_valid \
+        [expr {$t_mid - 0.01}] $level_valid [expr {$t_mid + 0.01}] $level_after]
+}
+
+proc hold_pins {args} {
+    set H 1.8
+    set signals [dict create v(clk) [list 0 0 14.95 0 15.05 $H 19.95 $H 20.05 0]]
+    foreach input $::setup::inputs {
+        dict set signals v($input) [hold_ramp 15.1 $H 0]
+    }
+    dict set signals v(cs) [hold_ramp 15.3 $H 0]
+    dict set signals v(addr0) [hold_ramp 15.2 0 $H]
+    foreach {name points} $args {
+        if {$points eq "drop"} {
+            dict unset signals $name
+        } else {
+            dict set signals $name $points
+        }
+    }
+    return [pwl_table $signals 0.005 5000]
+}
+
+case hold_known_answers {
+    set figures [setup::figures [setup::measure [hold_pins] $::setup_accesses 1.8 hold] hold]
+    expect_near [dict get $figures hold_ns] 0.3 0.002 "longest hold"
+    expect_near [dict get $figures hold_min_ns] 0.1 0.002 "shortest hold"
+    expect_near [dict get $figures clk_rise_ns] 0.08 0.002 "clk rise"
+}
+
+case hold_worst_both_orders {
+    foreach {cs_at din7_at} {15.05 15.4 15.4 15.05} {
+        set table [hold_pins v(cs) [hold_ramp $cs_at 1.8 0] v(din7) [hold_ramp $din7_at 1.8 0]]
+        set figures [setup::figures [setup::measure $table $::setup_accesses 1.8 hold] hold]
+        expect_near [dict get $figures hold_ns] 0.4 0.002 "longest, cs at $cs_at"
+        expect_near [dict get $figures hold_min_ns] 0.05 0.002 "shortest, cs at $cs_at"
+    }
+}
+
+case hold_input_before_clk {
+    # we leaves 0.1 ns before the clk pin: a negative hold, not a missing one
+    set table [hold_pins v(we) [hold_ramp 14.9 1.8 0]]
+    set figures [setup::figures [setup::measure $table $::setup_accesses 1.8 hold] hold]
+    expect_near [dict get $figures hold_min_ns] -0.1 0.002 "negative hold"
+}
+
+case hold_not_setup {
+    # the setup waveform read for its hold: each input's one crossing near the edge
+    # is its entry, before the edge, so every hold comes out negative
+    set figures [setup::figures [setup::measure $::setup_table $::setup_accesses 1.8 hold] hold]
+    expect_near [dict get $figures hold_ns] -0.2 0.002 "longest hold of the setup waveform"
+    # and the hold waveform read for its setup takes each exit, after the edge
+    set figures [setup::figures [setup::measure [hold_pins] $::setup_accesses 1.8 setup] setup]
+    expect_near [dict get $figures setup_ns] -0.1 0.002 "longest setup of the hold waveform"
+}
+
+case hold_input_still {
+    set table [hold_pins v(din5) {0 1.8}]
+    expect_error {setup::measure $table $::setup_accesses 1.8 hold} "*din5 crosses 50% 0 times*" "a still input"
+}
+
+case hold_missing_input {
+    set table [hold_pins v(cs) drop]
+    expect_error {setup::measure $table $::setup_accesses 1.8 hold} "*no signal*cs*" "a missing input"
+}
+
+case setup_unknown_mode {
+    expect_error {setup::measure $::setup_table $::setup_accesses 1.8 both} "*unknown mode*" "a mode that is neither"
+}
+
+# LATCH GATE
+# Two measured edges, clk rising through 50% at 15.0 and 25.0 ns. latch_open falls
+# 0.08 ns after the first and 0.15 ns after the second, then in the other order.
+proc latch_pins {first second} {
+    set H 1.8
+    set clk [list 0 0 14.95 0 15.05 $H 19.95 $H 20.05 0 24.95 0 25.05 $H 29.95 $H 30.05 0]
+    set open [list 0 $H [expr {15 + $first - 0.01}] $H [expr {15 + $first + 0.01}] 0 \
+        19.99 0 20.01 $H [expr {25 + $second - 0.01}] $H [expr {25 + $second + 0.01}] 0]
+    return [pwl_table [dict create v(clk) $clk v(xdut.xctrl.latch_open) $open] 0.005 7000]
+}
+
+set latch_accesses {{w 1 15.0 24.75 0 0x0f 1} {r 2 25.0 34.75 0 0x0f 1}}
+
+case latch_close_both_orders {
+    foreach {first second} {0.08 0.15 0.15 0.08} {
+        set figures [setup::latch_figures [setup::latch_close [latch_pins $first $second] $::latch_accesses 1.8]]
+        expect_near [dict get $figures latch_close_ns] 0.15 0.002 "latest close, first $first"
+        expect_near [dict get $figures latch_close_min_ns] 0.08 0.002 "earliest close, first $first"
+    }
+}
+
+case latch_close_missing {
+    # the setup waveform carries no latch gate
+    expect_error {setup::latch_close $::setup_table $::setup_accesses 1.8} "*no signal*latch_open*" "no latch gate"
+}
+
+case latch_close_never {
+    # a latch gate that stays open through the edge
+    set table [pwl_table [dict create v(clk) {0 0 14.95 0 15.05 1.8} v(xdut.xctrl.latch_open) {0 1.8}] 0.005 5000]
+    expect_error {setup::latch_close $table {{w 1 15.0 24.75 0 0x0f 1}} 1.8} "*never crosses*" "a latch that never closes"
+}
+
+case setup_script_no_mode {
+    # the old call without a mode is refused, not read as setup
+    lassign [run_script [file join $::root scripts setup_post.tcl] [file join $::cases garbled.txt] \
+        [file join $::cases garbled.txt] [file join $::cases garbled.txt] 1.8] code output
+    expect_equal $code 2 "exit code: $output"
 }

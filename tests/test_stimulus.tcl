@@ -89,8 +89,8 @@ proc hidden_faults {cycles} {
     return $hidden
 }
 
-case stimulus_setup_hold_shows_every_fault {
-    expect_equal [hidden_faults [pattern_setup_hold]] {} "fault classes that no read shows"
+case stimulus_phases_shows_every_fault {
+    expect_equal [hidden_faults [pattern_phases]] {} "fault classes that no read shows"
 }
 
 case stimulus_fault_model_finds_a_weak_pattern {
@@ -125,29 +125,31 @@ case stimulus_read_data_apart_from_din {
     expect_equal [lrange [lindex [pin_values {{n 0 0 0}}] 0] 0 1] {0 1} "cs and we of a deselected write"
 }
 
-case stimulus_launch_parameter {
+case stimulus_lag_parameter {
     set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $temporary stimulus_test_[pid]]
+    set folder [file join $temporary stimulus_hold_[pid]]
     file mkdir $folder
-    lassign [run_script [file join $root scripts stimulus.tcl] setup_hold [file join $folder stim.sp] [file join $folder list.txt]] code output
+    lassign [run_script [file join $root scripts stimulus.tcl] hold [file join $folder stim.sp] [file join $folder list.txt]] code output
     expect_equal $code 0 "exit code: $output"
     set fh [open [file join $folder stim.sp]]
     set text [read $fh]
     close $fh
     set fh [open [file join $folder list.txt]]
-    set list [read $fh]
+    set list [lrange [split [read $fh] \n] 1 end]
+    close $fh
+    lassign [run_script [file join $root scripts stimulus.tcl] setup [file join $folder setup.sp] [file join $folder setup.txt]] code output
+    set fh [open [file join $folder setup.txt]]
+    set setup_list [lrange [split [read $fh] \n] 1 end]
     close $fh
     file delete -force $folder
-    if {![regexp {\n\.param launch=0\.3\n} $text]} {
-        error "no default launch"
+    if {![regexp {\n\.param lag=[-0-9.]+\n} $text] || [string match "*param lead*" $text]} {
+        error "no default lag, or a lead"
     }
-    # the first change of cs, to the first write, sits at the clock edge of 5 ns plus launch
-    if {![regexp {vcs cs_src 0 PWL\(\n\+ 0\.0000n 0\n\+ \{\(4\.9500\+launch\)\*1e-9\} 0\n\+ \{\(5\.0500\+launch\)\*1e-9\} \{vdd\}} $text]} {
-        error "cs does not change at launch: [string range $text [string first vcs $text] end]"
+    # cs enters its first window 5 ns before the edge of 15 ns and leaves it at lag after
+    if {![regexp {vcs cs_src 0 PWL\(\n\+ 0\.0000n 0\n\+ 9\.9500n 0\n\+ 10\.0500n \{vdd\}\n\+ \{\(14\.9500\+lag\)\*1e-9\} \{vdd\}\n\+ \{\(15\.0500\+lag\)\*1e-9\} 0\n} $text]} {
+        error "cs does not leave at lag: [string range $text [string first vcs $text] [expr {[string first vcs $text] + 200}]]"
     }
-    if {[string match "*n 7 *" $list] || ![string match "*\nr 5 55.0000 64.7500 10 0x0f 0\n*" $list]} {
-        error "access list: $list"
-    }
+    expect_equal $list $setup_list "accesses of the hold and setup patterns"
 }
 
 case stimulus_high_parameter {
@@ -249,4 +251,44 @@ case stimulus_setup_shows_every_late_input {
         }
     }
     expect_equal $hidden {} "late inputs that no read shows"
+}
+
+# HOLD PATTERN
+# Level of a pin of the hold pattern at t ns, with lag in ns.
+proc hold_level {points lag t} {
+    set times {}
+    foreach {time level} $points {
+        if {[regexp {^\{\(([0-9.]+)\+lag\)\*1e-9\}$} $time -> base]} {
+            set time [expr {$base + $lag}]
+        } elseif {[regexp {^([0-9.]+)n?$} $time -> base]} {
+            set time $base
+        } else {
+            error "cannot read the time '$time'"
+        }
+        lappend times $time [expr {$level eq "{vdd}" ? 1.0 : 0.0}]
+    }
+    return [pwl_at $times $t]
+}
+
+case stimulus_hold_window {
+    # every input holds its cycle's level from 5 ns before the edge to lag after
+    # it, and the complement of that level just after the window, the last one too
+    set cycles [pattern_hold]
+    set values [pin_values $cycles]
+    set count [llength $cycles]
+    expect_equal $cycles [pattern_setup] "cycles of the hold and setup patterns"
+    foreach lag {0.13 -0.05} {
+        for {set p 0} {$p < [llength $pins]} {incr p} {
+            set points [hold_points $values $p $count]
+            for {set k 1} {$k < $count} {incr k} {
+                set rise [expr {5.0 + 10.0 * $k}]
+                set valid [lindex $values $k $p]
+                foreach t [list [expr {$rise - 4.94}] [expr {$rise + $lag - 0.06}]] {
+                    expect_equal [hold_level $points $lag $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lag $lag"
+                }
+                expect_equal [hold_level $points $lag [expr {$rise + $lag + 0.06}]] [expr {double(1 - $valid)}] \
+                    "[lindex $pins $p] after the window of cycle $k, lag $lag"
+            }
+        }
+    }
 }

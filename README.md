@@ -363,8 +363,8 @@ ss_cold.
 | nfast_hot | 0.199 ns, 0 bit errors | 0.148 ns, 32 bit errors | 0.39 ns |
 | nslow_cold | 0.113 ns, 0 bit errors | 0.054 ns, 32 bit errors | 0.31 ns |
 
-The datasheet's setup is 0.25 ns at every corner, for a clk pin that rises in 0.47 ns or
-less. 0.14 ns is not enough at ss_cold and nfast_hot, where runs in which no input had more
+The datasheet's setup of 0.25 ns fails at ss_cold with a faster clk edge than these runs
+used, and its hold of 0.13 ns fails at ss_cold with the benches' own clk edge. 0.14 ns is not enough at ss_cold and nfast_hot, where runs in which no input had more
 than 0.137 ns (ss_cold, `signoff sim signoff/drusram.toml setup --corner ss_cold --at
 lead=-0.04`, commit 94afed1, 32 bit errors) or 0.148 ns (nfast_hot) failed. The rows
 setup_pins and setup_applied run the bench at lead = 0.05 ns at every corner in CI, where the

@@ -116,8 +116,10 @@ may have moved the hold there.
 | minimum clock low | 2.0 ns | 4.0 ns | 1.5 ns or less | 3.0 ns | 2.5 ns |
 | write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
-Design to a setup of 0.25 ns and a hold of 0.13 ns at every corner, a clock high of at least
-3.5 ns and a clock low of at least 4.0 ns. 0.14 ns of setup at the pins fails at ss_cold and
+A setup of 0.25 ns fails at ss_cold with a faster clk edge than the setup runs used (a clkbuf_4
+on the clk pin alone), and a hold of 0.13 ns fails at ss_cold with the benches' own clk edge
+(the setup and hold rows of signoff/drusram.toml, listed as pending). Design to a clock high of
+at least 3.5 ns and a clock low of at least 4.0 ns. 0.14 ns of setup at the pins fails at ss_cold and
 nfast_hot. At 100 MHz with a 50% duty cycle the clock is 5 ns high and 5 ns low.
 
 The access limit is 4.0 ns at every corner, and the worst access is 3.93 ns at nfast_hot. The
@@ -131,8 +133,8 @@ again with the present post script.
 In the setup runs every input is valid only from its setup before the clk pin's edge until
 3 ns after it, and carries its complement outside, so cs rises after a deselected cycle. A
 setup figure is the longest setup of any input at the pins in a run that read back all 64 bits
-correctly, with the next run 50 ps earlier failing. It holds for a clk pin that rises no slower
-than the figure in the next line. The hold is largest at ss_cold, where the latch gate's delay
+correctly, with the next run 50 ps earlier failing. It does not hold for a clk pin that rises
+faster than the figure in the next line: 0.25 ns of setup fails at ss_cold with a faster edge. The hold is largest at ss_cold, where the latch gate's delay
 from the clk pin is longest. The clock high and low sweep keeps the period at 10 ns, moves the
 falling edge in steps of 0.5 ns and reads the setup and hold pattern back, and a figure is the
 shortest phase that passed with no bit error. A high phase shorter than the sense enable delay
