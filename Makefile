@@ -276,8 +276,8 @@ SETUP_OUT ?= build/setup
 HOLD_OUT ?= build/hold
 SETUP_JOBS ?= 1
 SETUP_CORNERS := tt ss_cold ff_hot nfast_hot nslow_cold
-SETUP_LEADS := -0.1,-0.05,0.0,0.05,0.1
-HOLD_LAGS := -0.1,-0.05,0.0,0.05,0.1
+SETUP_LEADS := -0.05,0.05,0.1,0.15,0.2,0.225,0.25
+HOLD_LAGS := 0.1,0.15,0.2,0.225,0.25,0.3
 
 setup-pins-%: ctrl stimuli layout
 	signoff sim $(CONFIG) setup --corner $* --at lead=$(SETUP_LEADS) -j $(SETUP_JOBS) --out $(SETUP_OUT)/$*

@@ -45,13 +45,14 @@ Findings of the first round
      - serious
      - A setup and hold sweep of addr against clk on transistors, carried into the model and
        the datasheet.
-     - The rows ``setup_pins`` and ``setup_applied``: read-backs with every input valid for at
-       most 0.25 ns before the clk pin's edge give 0 bit errors at every corner, and
-       ``make setup-pins`` brackets each corner (0.232 ns passes at ss_cold). The first
-       release's sweep gave the hold, 0.13 ns at ss_cold and 0.04 ns at ff_hot. The decoder's
-       own settling is measured by its block bench (wordline). The model's pin checks carry
-       0.25 ns of setup and 0.13 ns of hold, and the logic bench's directed cases inside each
-       window are flagged.
+     - The rows ``setup_pins``, ``setup_applied``, ``hold_pins`` and ``hold_applied``:
+       read-backs with every input valid for at most 0.35 ns before the edge of a clk pin on
+       a clkbuf_4 alone, or at most 0.20 ns after the edge of the harness's buf_2 clock, give
+       0 bit errors at every corner, and ``make setup-pins`` and ``make hold-pins`` bracket
+       each corner (0.301 ns and 0.163 ns pass at ss_cold). The decoder's own settling is
+       measured by its block bench (wordline). The model's pin checks carry 0.35 ns of setup
+       and 0.20 ns of hold, and the logic bench's directed cases inside each window are
+       flagged.
    * - B1
      - The skewed corners were inverted. The kit's sf section makes nfet_01v8 fast and
        pfet_01v8 slow, so the planned hard corners were the easy ones.
@@ -129,9 +130,9 @@ Cases of the second round
        short. The setup and hold sweep must run at ss_cold as well as ff_hot, and the datasheet
        and model must carry the larger hold, or one figure for each corner.
      - ``latch_close_ns`` in the timing bench prints clk at 50% to the latch gate at 50% at
-       every corner. The first release's hold sweep found the hold at the pins to be 0.13 ns at
-       ss_cold against 0.04 ns at ff_hot, so the case held. The model carries the larger hold,
-       0.13 ns, at every corner (``model.hold_ns``).
+       every corner. The hold bench at the pins passes with 0.163 ns at ss_cold against
+       0.072 ns at ff_hot, so the case holds. The model carries 0.20 ns at every corner
+       (``model.hold_ns``).
 
 Findings of the third round
 ---------------------------
@@ -253,9 +254,9 @@ what each part does about it and the run that shows it.
    * - H1
      - A model that carries the ff_hot hold would pass inputs that fail at ss_cold.
      - serious
-     - drusram_pins flags any input change within 0.13 ns after the rising edge (the ss_cold
-       hold at the pins) and within 0.25 ns before it (the ss_cold setup at the pins), at every
-       corner.
+     - drusram_pins flags any input change within 0.20 ns after the rising edge (the ss_cold
+       hold at the pins, rounded up) and within 0.35 ns before it (the ss_cold setup at the
+       pins, rounded up), at every corner.
      - ``model.hold_ns`` and ``model.setup_ns`` at every corner, and the logic bench's directed
        setup and hold cases, which must be flagged or count as failures.
    * - B3, O4
@@ -412,7 +413,7 @@ drawn and checked alone; the control that would feed it (F1) is not built yet.
 Kit cells and pin timing
 ------------------------
 
-Three faults found in the dense array's figures after the replica column was drawn.
+Faults found in the dense array's figures after the replica column was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -431,10 +432,15 @@ Three faults found in the dense array's figures after the replica column was dra
    * - K2
      - 0.14 ns of setup at the pins lost every access at ss_cold and nfast_hot.
      - serious
-     - Setup measured at the pins, 0.25 ns at every corner.
+     - Setup measured at the pins at every corner.
      - ``setup_pins``, ``setup_applied``, ``make setup-pins``
    * - K3
      - The documents claimed stretch access, clock limits, setup and views beyond what held.
      - minor
      - Every such figure rerun on the extracted kit cells.
      - README and datasheet
+   * - K4
+     - 0.25 ns of setup failed at ss_cold on a fast clk edge, 0.13 ns of hold on the benches' slow one.
+     - serious
+     - Setup run on a clkbuf_4 clock, hold on the buf_2: 0.35 and 0.20 ns.
+     - ``setup_pins``, ``setup_applied``, ``hold_pins``, ``hold_applied``

@@ -126,10 +126,13 @@ endmodule
 
 // PIN CHECKS
 // Setup and hold of the inputs around the rising edge of clk, at the macro's pins.
-// addr, we and din are judged only in a selected cycle, cs in every cycle.
+// addr, we and din are judged only in a selected cycle, cs in every cycle. The
+// figures hold for a clk pin that rises between the setup bench's edge (a clkbuf_4
+// on the pin alone) and the hold bench's (a buf_2 that also clocks eight flip-flops).
+// Transistor runs: make setup-pins and make hold-pins (0.301 ns and 0.163 ns pass at ss_cold).
 module drusram_pins #(
-  parameter real T_SETUP_NS = 0.25,
-  parameter real T_HOLD_NS  = 0.13
+  parameter real T_SETUP_NS = 0.35,
+  parameter real T_HOLD_NS  = 0.20
 ) (
   input logic       clk,
   input logic       cs,
@@ -195,8 +198,8 @@ module drusram_model #(
   parameter real V_SENSE_MV   = 100.0,
   parameter real T_SA_NS      = 0.18,
   parameter real T_OUT_NS     = 0.26,
-  parameter real T_SETUP_NS   = 0.25,
-  parameter real T_HOLD_NS    = 0.13
+  parameter real T_SETUP_NS   = 0.35,
+  parameter real T_HOLD_NS    = 0.20
 ) (
   input  logic       clk,
   input  logic       cs,

@@ -5,11 +5,12 @@ namespace eval model {
     variable bits 8
     variable rows 16
 
-    # Setup and hold at the pins, each the worst corner's: setup from make
-    # setup-pins (0.23 ns at ss_cold, rounded up), hold from the first
-    # release's sweep at ss_cold and ff_hot.
-    variable setup_ns 0.25
-    variable hold_ns 0.13
+    # Setup and hold at the pins, each the worst corner's, rounded up: setup
+    # from the setup deck with the clk pin on a clkbuf_4 alone (0.301 ns passes
+    # at ss_cold), hold from the hold deck with the harness's buf_2 clock
+    # (0.163 ns passes at ss_cold), make setup-pins and make hold-pins.
+    variable setup_ns 0.35
+    variable hold_ns 0.20
 
     # split that the model's amplifier needs, and the swing of the load probes
     variable sense_mv 100.0

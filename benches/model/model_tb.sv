@@ -14,8 +14,8 @@ module model_tb #(
   parameter real V_SENSE_MV   = 100.0,
   parameter real T_SA_NS      = 0.25,
   parameter real T_OUT_NS     = 0.25,
-  parameter real T_SETUP_NS   = 0.25,
-  parameter real T_HOLD_NS    = 0.13
+  parameter real T_SETUP_NS   = 0.35,
+  parameter real T_HOLD_NS    = 0.20
 );
 
   localparam real PERIOD_NS = 10.0;

@@ -64,8 +64,10 @@ the same figures in every row. Worst is over the row's corners.
 | read access (stretch) | 3.0 ns | 3.93 ns, missed at nfast_hot, nslow_cold and ss_cold | nfast_hot | both blocks extracted |
 | sae to dout | 0.745 ns | 0.680 ns | ss_cold | both blocks extracted |
 | model access against the transistors | 10% | 0.49% | ss_cold | model against both blocks extracted |
-| setup at the pins, read-back bit errors | 0 | 0 | all five | both blocks extracted |
-| longest setup at the pins in that run | 0.25 ns | 0.232 ns | ss_cold | both blocks extracted |
+| setup at the pins, fast clk edge, read-back bit errors | 0 | CI_SETUP_BITS | all five | both blocks extracted |
+| longest setup at the pins in that run | 0.35 ns | CI_SETUP_NS | ss_cold | both blocks extracted |
+| hold at the pins, slow clk edge, read-back bit errors | 0 | CI_HOLD_BITS | all five | both blocks extracted |
+| longest hold at the pins in that run | 0.20 ns | CI_HOLD_NS | tt | both blocks extracted |
 | logic bench failures | 0 | 0 | tt | Icarus, control netlist at tt Liberty delays |
 | unknown control outputs after reset | 0 | 0 | tt | Icarus |
 | flow setup slack at 100 MHz, 5% derate | 0 ns | 4.90 ns | fast | routed control logic |
@@ -114,8 +116,8 @@ times, the behavioural model, the plots and the comparison with a flip-flop regi
 
 rtl/drusram_model.sv is the timed behavioural model. Its read access is the later of sae and
 the time the split reaches 100 mV, plus the amplifier's sense and output delays, and its pin
-checks carry a setup of 0.25 ns (make setup-pins, the worst corner's) and a hold of 0.13 ns
-(the first release's sweep at ss_cold). The model bench (scripts/model_bench.tcl) measures the
+checks carry a setup of 0.35 ns and a hold of 0.20 ns (make setup-pins and make hold-pins,
+the worst corner's rounded up). The model bench (scripts/model_bench.tcl) measures the
 parameters at its corner from block runs (the schematic bitcell's read current, the bitline and
 data line capacitance of the blocks' extractions with the device loads they do not hold, the
 word line and sae paths through the control netlist, with its kit cells extracted, and the
@@ -338,58 +340,65 @@ within 0.745 ns everywhere, and access within 4.0 ns (3.42 ns at ss with 1.62 V 
 
 ## Setup and hold
 
-The setup bench writes and reads back words 0, 31, 1 and 30 twice, the second time with the
-complement of the first data, 64 read bits in all. Words 0 and 31, and 1 and 30, differ in
-every address bit, so a late address reaches another word of the four. Every input is valid
-only from `lead` ns before each rising edge of the clock source until 3 ns after it and
-carries its complement outside that window, so cs rises before every selected cycle, we is high
-before every read, and a read's din is the complement of the word it reads. The post script
-(scripts/setup_post.tcl) takes each input's setup at the pins in the same run, from the input
-pin's 50% crossing into its valid level to the clk pin's rising 50% crossing, and the figure is
-the longest setup of any input, which is what the run shows to be enough. Falling inputs reach
-their pins later than rising ones through the kit buffers, so they had up to 0.10 ns less
-(setup_min_ns against setup_ns).
+The setup and hold benches write and read back words 0, 31, 1 and 30 twice, the second time
+with the complement of the first data, 64 read bits in all. Words 0 and 31, and 1 and 30,
+differ in every address bit, so a late address reaches another word of the four. In the setup
+bench (benches/setup.sp) every input is valid only from `lead` ns before each rising edge of
+the clock source until 3 ns after it; in the hold bench (benches/hold.sp) only from 5 ns before
+the edge until `lag` ns after it. Outside its window an input carries its complement, so cs
+rises before every selected cycle and falls after it, we is high before every read, and a
+read's din is the complement of the word it reads. Every input comes from a buf_2 driven by a
+source with 0.1 ns edges. The post script (scripts/setup_post.tcl) takes each input's setup or
+hold at the pins in the same run, between the input pin's 50% crossing and the clk pin's rising
+50% crossing, and the figure is the longest of any input, which is what the run shows to be
+enough. Falling inputs reach their pins later than rising ones through the kit buffers, so
+some inputs had up to 0.09 ns less setup or hold than the figure (setup_min_ns and hold_min_ns
+against it).
 
-`make setup-pins` runs lead = -0.1, -0.05, 0.0, 0.05 and 0.1 ns at every corner, on the
-circuit of commit 94afed1 (both blocks and the kit cells extracted, 2026-12-26). The bench's
-100 ps step limit gave the same bit errors, and setups within 3 ps, as a 20 ps limit at
-ss_cold.
+The input latches close when their gate latch_open (clk NOR pre_n) falls, which comes later
+after the clk pin's 50% crossing on a slower clk edge: at ss_cold 0.077 ns on a fast edge and
+0.146 ns on a slow one (latch_close_ns of the two runs below on commit f5a2f78). So the setup
+bench drives the clk pin from a clkbuf_4 with nothing else on it (benches/harness_fast_clk.sp,
+the dout flip-flops on a buf_2 of their own), the fastest edge the datasheet allows, and the
+hold bench from the harness's buf_2, which also clocks the eight dout flip-flops
+(benches/harness.sp), the slowest. Both include benches/macro_pins.sp.
 
-| corner | passes (longest setup at the pins) | fails | clk pin rise, 10% to 90% |
-|---|---|---|---|
-| tt | 0.110 ns, 0 bit errors | 0.059 ns, 32 bit errors | 0.30 ns |
-| ss_cold | 0.232 ns, 0 bit errors | 0.180 ns, 8 bit errors | 0.47 ns |
-| ff_hot | 0.103 ns, 0 bit errors | 0.052 ns, 32 bit errors | 0.27 ns |
-| nfast_hot | 0.199 ns, 0 bit errors | 0.148 ns, 32 bit errors | 0.39 ns |
-| nslow_cold | 0.113 ns, 0 bit errors | 0.054 ns, 32 bit errors | 0.31 ns |
+With the datasheet's earlier figures applied at ss_cold on commit f5a2f78 (`signoff sim
+signoff/drusram.toml setup --corner ss_cold` and the same for hold, lead = 0.16 and lag =
+0.215), 0.249 ns of setup on the fast edge gave 32 bit errors, and 0.125 ns of hold on the
+slow edge gave 32 bit errors.
 
-The datasheet's setup of 0.25 ns fails at ss_cold with a faster clk edge than these runs
-used, and its hold of 0.13 ns fails at ss_cold with the benches' own clk edge. 0.14 ns is not enough at ss_cold and nfast_hot, where runs in which no input had more
-than 0.137 ns (ss_cold, `signoff sim signoff/drusram.toml setup --corner ss_cold --at
-lead=-0.04`, commit 94afed1, 32 bit errors) or 0.148 ns (nfast_hot) failed. The rows
-setup_pins and setup_applied run the bench at lead = 0.05 ns at every corner in CI, where the
-longest setup at the pins is 0.15 to 0.23 ns (`.ci/run` of commit 12b602c), and hold its
-read-back to 0 bit errors and its longest setup to 0.25 ns. Every input moves at once in these
-runs, so they do not tell which input or path sets the setup. The pattern has one blind spot,
-found by its model test and kept as a listed miss in tests/misses.txt: one of addr[4:1]
-captured late in every cycle would only rename the four words, and no read tells it. In the
-same model test a late cs, we, addr0 or din bit, each held by the same kind of kit latch,
-changes a read.
+`make setup-pins` and `make hold-pins` run each deck at a list of points at every corner. The
+points below were run on commit f5a2f78 (both blocks and the kit cells extracted, 2026-12-26),
+each through `signoff sim` with the deck and post script of signoff/drusram.toml and a longer
+run time limit (60 minutes), since runs sharing the machine with nine others passed the
+configuration's 20 minutes. The hold deck gave the same bit errors and its longest hold within 4 ps
+at a 20 ps step as at its 100 ps step (ss_cold, lag = 0.2 and 0.3).
 
-The hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as
-their plain netlists, then `make setup-hold`, now `make hold`), which moves every input to
-`launch` ns after the source clock's rising edge. At the pins the clk buffer's delay and the
-input buffers' were taken out, the larger of rising and falling inputs counting.
-
-| corner | passes | fails | at the sources | at the pins |
+| corner | setup passes | setup fails | hold passes | hold fails |
 |---|---|---|---|---|
-| ss_cold | launch = 0.2, 0 bit errors | launch = 0.15, 12 bit errors | 0.20 ns | 0.13 ns |
-| ff_hot | launch = 0.1, 0 bit errors | launch = 0.05, 30 bit errors | 0.10 ns | 0.04 ns |
+| tt | 0.159 ns (lead 0.1) | 0.104 ns, 32 bit errors | 0.128 ns (lag 0.2) | 0.075 ns, 32 bit errors |
+| ss_cold | 0.301 ns (lead 0.225) | 0.282 ns, 17 bit errors | 0.163 ns (lag 0.25) | 0.138 ns, 15 bit errors |
+| ff_hot | 0.096 ns (lead 0.05) | -0.006 ns, 32 bit errors | 0.072 ns (lag 0.15) | 0.022 ns, 32 bit errors |
+| nfast_hot | 0.266 ns (lead 0.2) | 0.219 ns, 32 bit errors | 0.162 ns (lag 0.25) | 0.109 ns, 8 bit errors |
+| nslow_cold | 0.160 ns (lead 0.1) | 0.119 ns, 32 bit errors | 0.119 ns (lag 0.2) | 0.072 ns, 32 bit errors |
 
-The hold is largest at ss_cold, where the latch gate's delay from the clk pin is longest, and
-the din latches fail first there. That delay (latch_close in the timing bench) is now 0.149 ns
-at ss_cold against 0.105 ns with the kit cells' plain netlists, and the hold sweep has not been
-run again on the extracted kit cells. The benches launch their inputs 0.3 ns after the edge.
+Each fails column is the next point down the list. The datasheet's setup is 0.35 ns and its
+hold 0.20 ns at every corner, the worst corner's figures (0.301 ns and 0.163 ns at ss_cold)
+rounded up, and the model's pin checks carry the same. The rows setup_pins and setup_applied
+run the setup bench at lead = 0.25 at every corner in CI, and hold_pins and hold_applied the
+hold bench at lag = 0.25, and hold their read-backs to 0 bit errors, the longest setup to
+0.35 ns and the longest hold to 0.20 ns. The clk pin's rise in those runs bounds the edges the
+figures hold for (datasheet, Timing). The other whole-macro benches launch their inputs 0.3 ns
+after the source edge, which on the harness's clock gives 0.13 to 0.21 ns of hold at the pins
+at ss_cold (the hold deck at lag = 0.3, which read back every bit).
+
+Every input moves at once in these runs, so they do not tell which input or path sets the
+setup or hold. The pattern has one blind spot, found by its model test and kept as a listed
+miss in tests/misses.txt: one of addr[4:1] captured late in every cycle would only rename the
+four words, and no read tells it. In the same model test a late cs, we, addr0 or din bit, each
+held by the same kind of kit latch, changes a read. A bit that leaves its window early is
+captured as its complement in the same way, so the hold pattern shares the blind spot.
 
 ## Clock high and low
 
@@ -576,7 +585,7 @@ its 30-minute aim. No corner, row or
 step was dropped. A 2-core machine has not been tried.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-
-over both backgrounds at tt), `make crossings`, `make setup-pins`, `make hold`, `make clock-phases`,
+over both backgrounds at tt), `make crossings`, `make setup-pins`, `make hold-pins`, `make clock-phases`,
 `make snm-mismatch` and `make offset-mismatch`. `make flow` runs the stock flow on the control
 logic into build/flow/, and `make regfile` runs the register-file comparison. `make layout`
 draws the column, block1, the slice and block0 into build/gds/, and `make plot` draws the
@@ -594,7 +603,7 @@ datasheet's plots into doc/, the access plot from the last `make check`.
 |---|---|
 | spice/ | one subcircuit a file: bitcell, replica_cell, precharge, colmux, write_driver, sense_amp, row_decoder, wl_driver, and the levels column, block1, colslice, block0, replica and drusram |
 | rtl/ | sram_ctrl (input latches), ctrl_edges (kept kit cells that order the edges) and drusram_model (the timed behavioural model) |
-| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup, setup_hold, clock_phases, standby_breakdown, the block benches column, senseamp and wordline, and the drawn blocks' slice, colwrite, replica, slice_offset and slice_offset_mismatch; the model's and the logic's testbenches under model/ and logic/ |
+| benches/ | ngspice decks: march, timing, snm, sa_offset, power, setup, hold, clock_phases, standby_breakdown, the block benches column, senseamp and wordline, and the drawn blocks' slice, colwrite, replica, slice_offset and slice_offset_mismatch; the model's and the logic's testbenches under model/ and logic/ |
 | scripts/ | Yosys synthesis, the SPICE netlister, the generators of the top level, decoder, standby breakdown and stimuli, the wire loads outside the drawn blocks (wires.tcl), the post scripts that measure the runs, the check that every kit cell a bench uses is extracted (kit_cells.tcl), the model, logic and flow benches, the register-file run and the plot generators |
 | scripts/layout/ | one Magic Tcl script a drawn level: bitcell, column and block1, colslice and block0, replica, and their common helpers |
 | flow/ | the stock flow's configuration, constraints and hooks for the control logic |

@@ -96,18 +96,19 @@ long after the split has passed 1 V.
 
 Times are from the clk pin at 50%. The access, clk to sae, sae to dout and write figures come
 from the timing bench in the `.ci/run` named in the Runs table (whole macro on transistors, both
-blocks and the kit cells extracted). The setup comes from `make setup-pins` and the clock high
-and low from `make clock-phases`, both on the circuit of commit 94afed1 with the same views. The
-hold comes from the first release's sweep (commit 8048f38, block 0 extracted, kit cells as their
-plain netlists), which has not been run again. With the kit cells extracted the latch gate
-closes 0.149 ns after the clk pin at ss_cold, 44 ps later than with their plain netlists, which
-may have moved the hold there.
+blocks and the kit cells extracted). The setup and hold per corner come from runs of the setup
+and hold decks (`make setup-pins` and `make hold-pins`) on commit f5a2f78, and the clock high
+and low from `make clock-phases` on the circuit of commit 94afed1, all with the same views. The
+design figures of 0.35 ns and 0.20 ns, and the clk pin rises they hold for, come from the rows
+setup_pins, setup_applied, hold_pins and hold_applied in that `.ci/run`, which run the two decks
+at every corner with at most those figures at the pins and read back every bit.
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
-| setup of cs, we, addr, din | 0.11 ns | 0.23 ns | 0.10 ns | 0.20 ns | 0.11 ns |
-| hold of cs, we, addr, din | not run | 0.13 ns | 0.04 ns | not run | not run |
-| clk pin rise, 10% to 90%, in the setup runs | 0.30 ns | 0.47 ns | 0.27 ns | 0.39 ns | 0.31 ns |
+| setup of cs, we, addr, din, fast clk edge | 0.16 ns | 0.30 ns | 0.10 ns | 0.27 ns | 0.16 ns |
+| hold of cs, we, addr, din, slow clk edge | 0.13 ns | 0.16 ns | 0.07 ns | 0.16 ns | 0.12 ns |
+| fastest clk pin rise for the setup, 10% to 90% | RISE_FAST |
+| slowest clk pin rise for the hold, 10% to 90% | RISE_SLOW |
 | access, clk to dout at 50% | 2.93 ns | 3.32 ns | 2.12 ns | 3.93 ns | 3.60 ns |
 | clk to sae at 50% | 2.50 ns | 2.64 ns | 1.79 ns | 3.38 ns | 3.05 ns |
 | sae to dout at 50% | 0.437 ns | 0.680 ns | 0.325 ns | 0.558 ns | 0.551 ns |
@@ -116,11 +117,10 @@ may have moved the hold there.
 | minimum clock low | 2.0 ns | 4.0 ns | 1.5 ns or less | 3.0 ns | 2.5 ns |
 | write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
-A setup of 0.25 ns fails at ss_cold with a faster clk edge than the setup runs used (a clkbuf_4
-on the clk pin alone), and a hold of 0.13 ns fails at ss_cold with the benches' own clk edge
-(the setup and hold rows of signoff/drusram.toml, listed as pending). Design to a clock high of
-at least 3.5 ns and a clock low of at least 4.0 ns. 0.14 ns of setup at the pins fails at ss_cold and
-nfast_hot. At 100 MHz with a 50% duty cycle the clock is 5 ns high and 5 ns low.
+Design to a setup of 0.35 ns and a hold of 0.20 ns at every corner, for a clk pin whose rise,
+10% to 90%, lies between the two clk pin rise rows at its corner (RANGE_SS at ss_cold). Design to a clock high of at least 3.5 ns
+and a clock low of at least 4.0 ns. At 100 MHz with a 50% duty cycle the clock is 5 ns high and
+5 ns low.
 
 The access limit is 4.0 ns at every corner, and the worst access is 3.93 ns at nfast_hot. The
 stretch access row of 3.0 ns is missed at nfast_hot, nslow_cold and ss_cold. The kit delay
@@ -130,14 +130,24 @@ pfet of the amplifier that is off in standby is now l = 0.2 um. The first releas
 come from its timing bench (commit 656d634, kit cells as their plain netlists), measured
 again with the present post script.
 
-In the setup runs every input is valid only from its setup before the clk pin's edge until
-3 ns after it, and carries its complement outside, so cs rises after a deselected cycle. A
-setup figure is the longest setup of any input at the pins in a run that read back all 64 bits
-correctly, with the next run 50 ps earlier failing. It does not hold for a clk pin that rises
-faster than the figure in the next line: 0.25 ns of setup fails at ss_cold with a faster edge. The hold is largest at ss_cold, where the latch gate's delay
-from the clk pin is longest. The clock high and low sweep keeps the period at 10 ns, moves the
-falling edge in steps of 0.5 ns and reads the setup and hold pattern back, and a figure is the
-shortest phase that passed with no bit error. A high phase shorter than the sense enable delay
+The input latches close when their gate, latch_open (clk NOR pre_n), falls, and it falls
+later after the clk pin's 50% crossing on a slower edge: at ss_cold 0.077 ns with the setup
+runs' edge and 0.146 ns with the hold runs' (latch_close_ns of the two runs at ss_cold on
+commit f5a2f78). A faster clk edge therefore needs more setup and a slower one more hold, so
+the setup runs drive the clk pin from a sky130_fd_sc_hd__clkbuf_4 with nothing else on it, and
+the hold runs from the benches' own sky130_fd_sc_hd__buf_2, which also clocks the eight dout
+flip-flops. Every input comes from a buf_2 driven by a source with 0.1 ns edges. In the setup
+runs every input is valid only from its setup before the clk pin's edge until 3 ns after it;
+in the hold runs only from 5 ns before the edge until its hold after it. Outside its window an
+input carries its complement, so cs rises before every selected cycle and falls after it. A
+setup or hold figure is the longest of any input at the pins in a run that read back all 64
+bits correctly, with the next shorter run failing (README, Setup and hold). The setup and hold
+are largest at ss_cold, where the latch gate's delay from the clk pin is longest, and at
+nfast_hot.
+
+The clock high and low sweep keeps the period at 10 ns, moves the falling edge in steps of
+0.5 ns and reads back the clock-phase pattern's cycles, and a figure is the shortest phase
+that passed with no bit error. A high phase shorter than the sense enable delay
 never raises sae, and dout then keeps the previous word with no sign of the error. A low phase
 too short for the precharge loop (pre_n falls 2.75 ns after clk falls at ss_cold, the model
 bench's clk_off_ns plus off_pre_ns on commit 9accde9) leaves the input
@@ -309,7 +319,7 @@ which flags setup and hold violations. Its read access is
 where t_wl and t_sae run from the clk pin to the local word line and to sae, C_bl and C_dl are
 the bitline and data line capacitance, I_cell is the cell's read current, and t_sense and
 t_out take the amplifier from sae to its latch and on to dout. The pin checks flag a setup
-under 0.25 ns and a hold under 0.13 ns at every corner (Timing).
+under 0.35 ns and a hold under 0.20 ns at every corner (Timing).
 
 The model bench measures every parameter at its corner: the cell current on the schematic
 bitcell, the capacitances from the blocks' extractions plus the gate and junction loads they do
@@ -377,8 +387,8 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 
 | run | what it gave |
 |---|---|
-| `.ci/run` of commit 12b602c, 2026-12-26, clean clone | access, clk to sae, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, the setup rows, the replica column's split, timing and area, at every corner listed, and the read and access plots |
-| `make setup-pins` on commit 94afed1, with `signoff sim signoff/drusram.toml setup --corner ss_cold --at lead=-0.04` | setup at the pins at five corners, and 0.14 ns failing at ss_cold |
+| `.ci/run` of commit 12b602c, 2026-12-26, clean clone | access, clk to sae, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, the replica column's split, timing and area, at every corner listed, and the read and access plots |
+| the setup and hold decks at the points of `make setup-pins` and `make hold-pins` on commit f5a2f78, and `signoff sim signoff/drusram.toml setup --corner ss_cold` and the same for hold on that commit | setup and hold at the pins at five corners, the latch gate's closing, and 0.25 ns of setup and 0.13 ns of hold failing at ss_cold |
 | `make clock-phases` on commit 94afed1 | minimum clock high and low at five corners |
 | `make offset-mismatch` on commit fb6daa9 (kit cells as their plain netlists) | the schematic amplifier's offset over 300 samples on the floating deck |
 | `make replica-mismatch` on commit f3b8db9 (kit cells as their plain netlists) | the drawn replica's split under mismatch at ss_cold and ff_hot |
@@ -387,7 +397,6 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 | `make slice-offset-mismatch` on the layout of commit c4d9af7 (kit cells as their plain netlists) | the drawn amplifier's offset over 300 samples |
 | `make standby-breakdown` on commit ced3369 (kit cells as their plain netlists) | standby by group of cells |
 | the first release's timing bench, commit 656d634 (kit cells as their plain netlists) | sae to dout before the pfets went to l = 0.2 um |
-| the first release's hold sweep, `make setup-hold` on commit 8048f38 (kit cells as their plain netlists) | hold |
 | `make snm-mismatch` on commit df959c9 | read SNM of the dense cell under mismatch |
 | `make regfile` and the flow bench, 2026-12-25 | register file and control logic areas, register file power |
 
