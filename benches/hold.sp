@@ -9,7 +9,8 @@
 + v(clk) v(cs) v(we) v(addr0) v(addr1) v(addr2) v(addr3) v(addr4)
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(xdut.xctrl.latch_open)
 
-* The setup bench's 100 ps step limit.
+* 100 ps step limit: at ss_cold, lag = 0.2 and 0.3, a 20 ps limit gave the same bit
+* errors and the longest hold within 4 ps.
 .control
 set num_threads=1
 set wr_singlescale

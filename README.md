@@ -356,8 +356,8 @@ some inputs had up to 0.09 ns less setup or hold than the figure (setup_min_ns a
 against it).
 
 The input latches close when their gate latch_open (clk NOR pre_n) falls, which comes later
-after the clk pin's 50% crossing on a slower clk edge: at ss_cold 0.077 ns on a fast edge and
-0.146 ns on a slow one (latch_close_ns of the two runs below on commit f5a2f78). So the setup
+after the clk pin's 50% crossing on a slower clk edge: at ss_cold 0.081 ns on a fast edge and
+0.149 ns on a slow one (latch_close_ns of the 20 ps runs below, commit f5a2f78). So the setup
 bench drives the clk pin from a clkbuf_4 with nothing else on it (benches/harness_fast_clk.sp,
 the dout flip-flops on a buf_2 of their own), the fastest edge the datasheet allows, and the
 hold bench from the harness's buf_2, which also clocks the eight dout flip-flops
@@ -373,7 +373,12 @@ points below were run on commit f5a2f78 (both blocks and the kit cells extracted
 each through `signoff sim` with the deck and post script of signoff/drusram.toml and a longer
 run time limit (60 minutes), since runs sharing the machine with nine others passed the
 configuration's 20 minutes. The hold deck gave the same bit errors and its longest hold within 4 ps
-at a 20 ps step as at its 100 ps step (ss_cold, lag = 0.2 and 0.3).
+at a 20 ps step as at its 100 ps step (ss_cold, lag = 0.2 and 0.3). The setup deck's 100 ps step
+is pessimistic near the edge of failing on the fast clk edge: at ss_cold at a 20 ps step it
+passed with 0.279 ns (lead = 0.2) and failed with 0.255 ns (lead = 0.175, 32 bit errors), where
+the 100 ps deck failed with 0.282 ns, and the clkbuf_4's edge rises in 0.136 ns at 20 ps against
+0.15 to 0.17 ns as the 100 ps deck draws it. The brackets below are the 100 ps deck's, as the
+rows run it.
 
 | corner | setup passes | setup fails | hold passes | hold fails |
 |---|---|---|---|---|
@@ -388,8 +393,10 @@ hold 0.20 ns at every corner, the worst corner's figures (0.301 ns and 0.163 ns 
 rounded up, and the model's pin checks carry the same. The rows setup_pins and setup_applied
 run the setup bench at lead = 0.25 at every corner in CI, and hold_pins and hold_applied the
 hold bench at lag = 0.25, and hold their read-backs to 0 bit errors, the longest setup to
-0.35 ns and the longest hold to 0.20 ns. The clk pin's rise in those runs bounds the edges the
-figures hold for (datasheet, Timing). The other whole-macro benches launch their inputs 0.3 ns
+0.35 ns and the longest hold to 0.20 ns. The same two points at a 20 ps step on commit f5a2f78
+also read back every bit at every corner, with 0.329 ns of setup and 0.164 ns of hold at
+ss_cold, and the clk pin's rise in those runs bounds the edges the figures hold for
+(datasheet, Timing). The other whole-macro benches launch their inputs 0.3 ns
 after the source edge, which on the harness's clock gives 0.13 to 0.21 ns of hold at the pins
 at ss_cold (the hold deck at lag = 0.3, which read back every bit).
 

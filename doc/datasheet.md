@@ -99,16 +99,18 @@ from the timing bench in the `.ci/run` named in the Runs table (whole macro on t
 blocks and the kit cells extracted). The setup and hold per corner come from runs of the setup
 and hold decks (`make setup-pins` and `make hold-pins`) on commit f5a2f78, and the clock high
 and low from `make clock-phases` on the circuit of commit 94afed1, all with the same views. The
-design figures of 0.35 ns and 0.20 ns, and the clk pin rises they hold for, come from the rows
-setup_pins, setup_applied, hold_pins and hold_applied in that `.ci/run`, which run the two decks
-at every corner with at most those figures at the pins and read back every bit.
+design figures of 0.35 ns and 0.20 ns rest on the rows setup_pins, setup_applied, hold_pins and
+hold_applied in that `.ci/run`, which run the two decks at every corner with at most those
+figures at the pins and read back every bit, and on the same two points run at a 20 ps step
+on commit f5a2f78, which also read back every bit at every corner. The clk pin rises come from
+those 20 ps runs: the decks' 100 ps step draws the fast edge up to 36 ps slower (ss_cold).
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
 | setup of cs, we, addr, din, fast clk edge | 0.16 ns | 0.30 ns | 0.10 ns | 0.27 ns | 0.16 ns |
 | hold of cs, we, addr, din, slow clk edge | 0.13 ns | 0.16 ns | 0.07 ns | 0.16 ns | 0.12 ns |
-| fastest clk pin rise for the setup, 10% to 90% | RISE_FAST |
-| slowest clk pin rise for the hold, 10% to 90% | RISE_SLOW |
+| fastest clk pin rise for the setup, 10% to 90% | 0.093 ns | 0.136 ns | 0.083 ns | 0.120 ns | 0.097 ns |
+| slowest clk pin rise for the hold, 10% to 90% | 0.295 ns | 0.463 ns | 0.258 ns | 0.377 ns | 0.318 ns |
 | access, clk to dout at 50% | 2.93 ns | 3.32 ns | 2.12 ns | 3.93 ns | 3.60 ns |
 | clk to sae at 50% | 2.50 ns | 2.64 ns | 1.79 ns | 3.38 ns | 3.05 ns |
 | sae to dout at 50% | 0.437 ns | 0.680 ns | 0.325 ns | 0.558 ns | 0.551 ns |
@@ -118,7 +120,7 @@ at every corner with at most those figures at the pins and read back every bit.
 | write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
 Design to a setup of 0.35 ns and a hold of 0.20 ns at every corner, for a clk pin whose rise,
-10% to 90%, lies between the two clk pin rise rows at its corner (RANGE_SS at ss_cold). Design to a clock high of at least 3.5 ns
+10% to 90%, lies between the two clk pin rise rows at its corner (0.136 to 0.463 ns at ss_cold). Design to a clock high of at least 3.5 ns
 and a clock low of at least 4.0 ns. At 100 MHz with a 50% duty cycle the clock is 5 ns high and
 5 ns low.
 
@@ -131,8 +133,8 @@ come from its timing bench (commit 656d634, kit cells as their plain netlists), 
 again with the present post script.
 
 The input latches close when their gate, latch_open (clk NOR pre_n), falls, and it falls
-later after the clk pin's 50% crossing on a slower edge: at ss_cold 0.077 ns with the setup
-runs' edge and 0.146 ns with the hold runs' (latch_close_ns of the two runs at ss_cold on
+later after the clk pin's 50% crossing on a slower edge: at ss_cold 0.081 ns with the setup
+runs' edge and 0.149 ns with the hold runs' (latch_close_ns of the 20 ps runs at ss_cold on
 commit f5a2f78). A faster clk edge therefore needs more setup and a slower one more hold, so
 the setup runs drive the clk pin from a sky130_fd_sc_hd__clkbuf_4 with nothing else on it, and
 the hold runs from the benches' own sky130_fd_sc_hd__buf_2, which also clocks the eight dout

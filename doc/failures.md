@@ -260,9 +260,9 @@ they name another run.
 - **Setup and hold on one clk edge.** The setup of 0.25 ns was measured with the harness's
   buf_2 clock alone, the slowest clk edge of the benches, and the hold of 0.13 ns came from
   the first release's sweep on the plain kit netlists. The input latches close when latch_open
-  falls, which lags the clk pin's 50% crossing more on a slow edge: at ss_cold 0.077 ns with a
-  clkbuf_4 alone on the clk pin (rising in 0.17 ns) and 0.146 ns with the harness's buf_2
-  (0.47 ns). A fast edge therefore needs more setup and a slow one more hold. With the setup
+  falls, which lags the clk pin's 50% crossing more on a slow edge: at ss_cold 0.081 ns with a
+  clkbuf_4 alone on the clk pin (rising in 0.136 ns) and 0.149 ns with the harness's buf_2
+  (0.463 ns), in runs of the two decks at a 20 ps step on commit f5a2f78. A fast edge therefore needs more setup and a slow one more hold. With the setup
   bench's clk pin on a clkbuf_4 alone, 0.249 ns of setup at the pins gave 32 bit errors at
   ss_cold, and with the hold bench on the harness's clock 0.125 ns of hold gave 32 bit errors
   there (`signoff sim signoff/drusram.toml setup --corner ss_cold`, and hold, on commit
@@ -270,7 +270,9 @@ they name another run.
   hold bench on the slow one, each at every corner. Their brackets give 0.301 ns of setup and
   0.163 ns of hold passing at ss_cold, with 0.282 ns (17 bit errors) and 0.138 ns (15) failing,
   so the datasheet and the model carry 0.35 ns and 0.20 ns, for a clk pin rising between the
-  two edges. The circuit is unchanged.
+  two edges. The setup deck's 100 ps step proved pessimistic on the fast edge: at ss_cold a
+  20 ps step passed 0.279 ns of setup where it failed 0.282 ns. The rows keep 100 ps, and the
+  datasheet's clk rise figures come from 20 ps runs. The circuit is unchanged.
 
 ## Benches
 
