@@ -47,7 +47,9 @@ schematic, which is true of every whole-macro run here.
 The figures below come from the `.ci/run` of commit 12b602c on a clean clone on 2026-12-26,
 which ended SIGNOFF OPEN for drusram on the rows of signoff/pending and SIGNOFF PASS for
 colslice. The `.ci/run` of commits 692db80 and 03cd520, with the same circuit and benches, gave
-the same figures in every row. Worst is over the row's corners.
+the same figures in every row. The setup and hold rows come from the `.ci/run` of commit 4e3a89d
+(clean clone, 2026-12-26), which gave every other row the same figure as 12b602c. Worst is over
+the row's corners.
 
 | row | limit | worst | corner of the worst | view |
 |---|---|---|---|---|
@@ -64,10 +66,10 @@ the same figures in every row. Worst is over the row's corners.
 | read access (stretch) | 3.0 ns | 3.93 ns, missed at nfast_hot, nslow_cold and ss_cold | nfast_hot | both blocks extracted |
 | sae to dout | 0.745 ns | 0.680 ns | ss_cold | both blocks extracted |
 | model access against the transistors | 10% | 0.49% | ss_cold | model against both blocks extracted |
-| setup at the pins, fast clk edge, read-back bit errors | 0 | CI_SETUP_BITS | all five | both blocks extracted |
-| longest setup at the pins in that run | 0.35 ns | CI_SETUP_NS | ss_cold | both blocks extracted |
-| hold at the pins, slow clk edge, read-back bit errors | 0 | CI_HOLD_BITS | all five | both blocks extracted |
-| longest hold at the pins in that run | 0.20 ns | CI_HOLD_NS | tt | both blocks extracted |
+| setup at the pins, fast clk edge, read-back bit errors | 0 | 0 | all five | both blocks extracted |
+| longest setup at the pins in that run | 0.35 ns | 0.330 ns | ss_cold | both blocks extracted |
+| hold at the pins, slow clk edge, read-back bit errors | 0 | 0 | all five | both blocks extracted |
+| longest hold at the pins in that run | 0.20 ns | 0.175 ns | tt | both blocks extracted |
 | logic bench failures | 0 | 0 | tt | Icarus, control netlist at tt Liberty delays |
 | unknown control outputs after reset | 0 | 0 | tt | Icarus |
 | flow setup slack at 100 MHz, 5% derate | 0 ns | 4.90 ns | fast | routed control logic |
@@ -393,7 +395,9 @@ hold 0.20 ns at every corner, the worst corner's figures (0.301 ns and 0.163 ns 
 rounded up, and the model's pin checks carry the same. The rows setup_pins and setup_applied
 run the setup bench at lead = 0.25 at every corner in CI, and hold_pins and hold_applied the
 hold bench at lag = 0.25, and hold their read-backs to 0 bit errors, the longest setup to
-0.35 ns and the longest hold to 0.20 ns. The same two points at a 20 ps step on commit f5a2f78
+0.35 ns and the longest hold to 0.20 ns. In the `.ci/run` of commit 4e3a89d they read back every
+bit at every corner, with the longest setup 0.298 to 0.330 ns and the longest hold 0.162 to
+0.175 ns over the corners. The same two points at a 20 ps step on commit f5a2f78
 also read back every bit at every corner, with 0.329 ns of setup and 0.164 ns of hold at
 ss_cold, and the clk pin's rise in those runs bounds the edges the figures hold for
 (datasheet, Timing). The other whole-macro benches launch their inputs 0.3 ns
@@ -569,6 +573,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 12b602c | 8 cores, 23 GB | 28.1 min | 190.3 core-min | kit cells from their extracted layout, setup bench at the pins at five corners; clean clone, nothing else running; exit 0, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 127 passed; 10 core-minutes over the budget |
 | 692db80 | 8 cores, 23 GB | 29.9 min | 200.9 core-min | the setup pattern's tests and docs on 12b602c, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss; 21 core-minutes over the budget |
 | 03cd520 | 8 cores, 23 GB | 26.1 min | 178.5 core-min | the model bench prints its control edge delays, review fixes to tests and docs; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss |
+| 4e3a89d | 8 cores, 23 GB | 41.6 min | 291.8 core-min | setup bench on a fast clk edge and a new hold bench on the slow one, five corners each; clean clone, nothing else running; exit 0, every other figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; 11.6 minutes and 112 core-minutes over the budget |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -586,9 +591,15 @@ kit cells taken from their extracted layout and the setup bench at five corners 
 minutes each), took 28.1 minutes and 190.3 core-minutes, and the runs of commits 692db80 and
 03cd520, with the same circuit and benches, 29.9 minutes and 200.9 core-minutes, and 26.1
 minutes and 178.5 core-minutes. The spread between runs of one circuit is as wide as the
-margin, so the budget is met in one run of three (ci_budget in signoff/pending). The five marches (20 to 24 minutes each, eight runs and the
-drawn blocks' configuration sharing the machine) set most of the wall time, which is now at
-its 30-minute aim. No corner, row or
+margin, so the budget is met in one run of three (ci_budget in signoff/pending). The run of
+commit 4e3a89d, with the setup bench on a fast clk edge and a hold bench beside it (ten
+whole-macro runs of 3 to 5 minutes), took 41.6 minutes and 291.8 core-minutes: the marches
+took 29 to 32 minutes each and the timing runs 9, against 20 to 24 and about 7 before. A timing
+run at tt took 7.8 minutes on both the old and the new harness with one other run beside it, so
+the harness is not the cause, and the slower marches are taken to come from more whole-macro
+runs sharing the machine's memory with them; that was not measured apart. The five marches
+(29 to 32 minutes each in that run, eight runs and the drawn blocks' configuration sharing the
+machine) set most of the wall time, which is now over its 30-minute aim. No corner, row or
 step was dropped. A 2-core machine has not been tried.
 
 Longer runs are make targets whose results are recorded above: `make march-full` (March C-

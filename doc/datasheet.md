@@ -100,7 +100,7 @@ blocks and the kit cells extracted). The setup and hold per corner come from run
 and hold decks (`make setup-pins` and `make hold-pins`) on commit f5a2f78, and the clock high
 and low from `make clock-phases` on the circuit of commit 94afed1, all with the same views. The
 design figures of 0.35 ns and 0.20 ns rest on the rows setup_pins, setup_applied, hold_pins and
-hold_applied in that `.ci/run`, which run the two decks at every corner with at most those
+hold_applied in the `.ci/run` of commit 4e3a89d, which run the two decks at every corner with at most those
 figures at the pins and read back every bit, and on the same two points run at a 20 ps step
 on commit f5a2f78, which also read back every bit at every corner. The clk pin rises come from
 those 20 ps runs: the decks' 100 ps step draws the fast edge up to 36 ps slower (ss_cold).
@@ -389,6 +389,7 @@ layout. A bit of the array takes 4.565 um2 against 20.0 um2 for one sky130_fd_sc
 
 | run | what it gave |
 |---|---|
+| `.ci/run` of commit 4e3a89d, 2026-12-26, clean clone | the setup and hold rows (setup_pins, setup_applied, hold_pins, hold_applied) at every corner; every other figure equal to 12b602c's |
 | `.ci/run` of commit 12b602c, 2026-12-26, clean clone | access, clk to sae, sae to dout, split, write, sae margin, read SNM, slice and column write, offset sigma over 30 samples, power and standby, the model's table, the replica column's split, timing and area, at every corner listed, and the read and access plots |
 | the setup and hold decks at the points of `make setup-pins` and `make hold-pins` on commit f5a2f78, and `signoff sim signoff/drusram.toml setup --corner ss_cold` and the same for hold on that commit | setup and hold at the pins at five corners, the latch gate's closing, and 0.25 ns of setup and 0.13 ns of hold failing at ss_cold |
 | `make clock-phases` on commit 94afed1 | minimum clock high and low at five corners |
