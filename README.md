@@ -373,7 +373,7 @@ slow edge gave 32 bit errors.
 `make setup-pins` and `make hold-pins` run each deck at a list of points at every corner. The
 points below were run on commit f5a2f78 (both blocks and the kit cells extracted, 2026-12-26),
 each through `signoff sim` with the deck and post script of signoff/drusram.toml and a longer
-run time limit (60 minutes), since runs sharing the machine with nine others passed the
+run time limit (60 minutes), since runs sharing the machine with nine others ran past the
 configuration's 20 minutes. The hold deck gave the same bit errors and its longest hold within 4 ps
 at a 20 ps step as at its 100 ps step (ss_cold, lag = 0.2 and 0.3). The setup deck's 100 ps step
 is pessimistic near the edge of failing on the fast clk edge: at ss_cold at a 20 ps step it
@@ -413,7 +413,8 @@ captured as its complement in the same way, so the hold pattern shares the blind
 
 ## Clock high and low
 
-`make clock-phases` runs the setup and hold pattern with the clock period held at 10 ns and
+`make clock-phases` runs the clock-phase pattern (the first release's setup and hold cycles,
+scripts/stimulus.tcl) with the clock period held at 10 ns and
 clk falling at the deck's parameter high, in ns after each rise, so the low time is 10 - high.
 Inputs are launched 0.3 ns after the rising edge, and a failure is a wrong bit in a read-back.
 The runs were made on 2026-12-26 on the circuit of commit 94afed1 (both blocks and the kit
@@ -463,8 +464,8 @@ clocked latch with positive feedback and no bias, so no stability or start-up an
 The operating point leaves the cells and the amplifiers' set-reset latches at mid-rail, so every
 whole-macro bench writes the words it reads before it reads them: the march writes all 32 words
 first, the timing bench writes words 30 and 31 and reads each once before any measured read, the
-power bench reads only words it has just written, and the setup and hold pattern writes its
-words first. The offset benches fire the amplifier once to preset dout before the firing that
+power bench reads only words it has just written, and the setup, hold and clock-phase patterns
+write their words first. The offset benches fire the amplifier once to preset dout before the firing that
 is measured.
 
 ## Pins

@@ -97,13 +97,14 @@ long after the split has passed 1 V.
 Times are from the clk pin at 50%. The access, clk to sae, sae to dout and write figures come
 from the timing bench in the `.ci/run` named in the Runs table (whole macro on transistors, both
 blocks and the kit cells extracted). The setup and hold per corner come from runs of the setup
-and hold decks (`make setup-pins` and `make hold-pins`) on commit f5a2f78, and the clock high
-and low from `make clock-phases` on the circuit of commit 94afed1, all with the same views. The
-design figures of 0.35 ns and 0.20 ns rest on the rows setup_pins, setup_applied, hold_pins and
-hold_applied in the `.ci/run` of commit 4e3a89d, which run the two decks at every corner with at most those
-figures at the pins and read back every bit, and on the same two points run at a 20 ps step
-on commit f5a2f78, which also read back every bit at every corner. The clk pin rises come from
-those 20 ps runs: the decks' 100 ps step draws the fast edge up to 36 ps slower (ss_cold).
+and hold decks at their 100 ps step (`make setup-pins` and `make hold-pins`) on commit f5a2f78,
+and the clock high and low from `make clock-phases` on the circuit of commit 94afed1, all with
+the same views. The design figures of 0.35 ns and 0.20 ns rest on the rows setup_pins,
+setup_applied, hold_pins and hold_applied in the `.ci/run` of commit 4e3a89d, which run the two
+decks at every corner with at most those figures at the pins and read back every bit, and on
+the same two points run at a 20 ps step on commit f5a2f78, which also read back every bit at
+every corner. The clk pin rises come from those 20 ps runs: the decks' 100 ps step draws the
+fast edge up to 36 ps slower (ss_cold).
 
 | figure | tt | ss_cold | ff_hot | nfast_hot | nslow_cold |
 |---|---|---|---|---|---|
@@ -120,9 +121,9 @@ those 20 ps runs: the decks' 100 ps step draws the fast edge up to 36 ps slower 
 | write, word line to cell node at 50% | 0.172 ns | 0.264 ns | 0.129 ns | 0.197 ns | 0.238 ns |
 
 Design to a setup of 0.35 ns and a hold of 0.20 ns at every corner, for a clk pin whose rise,
-10% to 90%, lies between the two clk pin rise rows at its corner (0.136 to 0.463 ns at ss_cold). Design to a clock high of at least 3.5 ns
-and a clock low of at least 4.0 ns. At 100 MHz with a 50% duty cycle the clock is 5 ns high and
-5 ns low.
+10% to 90%, lies between the two clk pin rise rows at its corner (0.136 to 0.463 ns at
+ss_cold). Design to a clock high of at least 3.5 ns and a clock low of at least 4.0 ns. At
+100 MHz with a 50% duty cycle the clock is 5 ns high and 5 ns low.
 
 The access limit is 4.0 ns at every corner, and the worst access is 3.93 ns at nfast_hot. The
 stretch access row of 3.0 ns is missed at nfast_hot, nslow_cold and ss_cold. The kit delay
