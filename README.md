@@ -575,6 +575,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 692db80 | 8 cores, 23 GB | 29.9 min | 200.9 core-min | the setup pattern's tests and docs on 12b602c, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss; 21 core-minutes over the budget |
 | 03cd520 | 8 cores, 23 GB | 26.1 min | 178.5 core-min | the model bench prints its control edge delays, review fixes to tests and docs; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss |
 | 4e3a89d | 8 cores, 23 GB | 41.6 min | 291.8 core-min | setup bench on a fast clk edge and a new hold bench on the slow one, five corners each; clean clone, nothing else running; exit 0, every other figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; 11.6 minutes and 112 core-minutes over the budget |
+| 405777c | 8 cores, 23 GB | 44.8 min | 307.9 core-min | the CI figures of 4e3a89d in README and pending, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 4e3a89d's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; marches 30 to 33 minutes each |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -595,7 +596,9 @@ minutes and 178.5 core-minutes. The spread between runs of one circuit is as wid
 margin, so the budget is met in one run of three (ci_budget in signoff/pending). The run of
 commit 4e3a89d, with the setup bench on a fast clk edge and a hold bench beside it (ten
 whole-macro runs of 3 to 5 minutes), took 41.6 minutes and 291.8 core-minutes: the marches
-took 29 to 32 minutes each and the timing runs 9, against 20 to 24 and about 7 before. A timing
+took 29 to 32 minutes each and the timing runs 9, against 20 to 24 and about 7 before. The
+run of commit 405777c, with the same circuit and benches, took 44.8 minutes and 307.9
+core-minutes, its marches 30 to 33 minutes each, close to their 45-minute run limit. A timing
 run at tt took 7.8 minutes on both the old and the new harness with one other run beside it, so
 the harness is not the cause, and the slower marches are taken to come from more whole-macro
 runs sharing the machine's memory with them; that was not measured apart. The five marches
