@@ -213,7 +213,9 @@ proc setup_points {values p count} {
 
 # Valid window of the hold pattern: from hold_lead before each rising edge of the
 # clock source to lag after it. Each window ends by going to the complement of its
-# own level, the last one too, so that every measured edge shows its hold.
+# own level, the last one too, so that every measured edge shows its hold. 5 ns is
+# half the period and over ten times the longest setup measured, so that only the
+# hold can fail.
 set hold_lead 5.0
 
 proc hold_points {values p count} {

@@ -12,15 +12,19 @@ proc setup_ramp {t_mid level_before level_after} {
         17.99 $level_after 18.01 $level_before]
 }
 
-proc synthetic_pins {args} {
+# The clk edge of 15 ns and every input on ramp: cs at t_cs, addr0 at t_addr0 with
+# the levels the other way round, every other input at t_rest. Each {name points}
+# pair of overrides replaces a signal, or drops it when points is "drop".
+proc pins_table {ramp t_rest t_cs t_addr0 levels overrides} {
     set H 1.8
+    lassign [string map [list H $H] $levels] first second
     set signals [dict create v(clk) [list 0 0 14.95 0 15.05 $H 19.95 $H 20.05 0]]
     foreach input $::setup::inputs {
-        dict set signals v($input) [setup_ramp 14.8 0 $H]
+        dict set signals v($input) [$ramp $t_rest $first $second]
     }
-    dict set signals v(cs) [setup_ramp 14.6 0 $H]
-    dict set signals v(addr0) [setup_ramp 14.7 $H 0]
-    foreach {name points} $args {
+    dict set signals v(cs) [$ramp $t_cs $first $second]
+    dict set signals v(addr0) [$ramp $t_addr0 $second $first]
+    foreach {name points} $overrides {
         if {$points eq "drop"} {
             dict unset signals $name
         } else {
@@ -28,6 +32,10 @@ proc synthetic_pins {args} {
         }
     }
     return [pwl_table $signals 0.005 5000]
+}
+
+proc synthetic_pins {args} {
+    return [pins_table setup_ramp 14.8 14.6 14.7 {0 H} $args]
 }
 
 set setup_accesses {{w 1 15.0 24.75 0 0x0f 1}}
@@ -113,21 +121,7 @@ proc hold_ramp {t_mid level_valid level_after} {
 }
 
 proc hold_pins {args} {
-    set H 1.8
-    set signals [dict create v(clk) [list 0 0 14.95 0 15.05 $H 19.95 $H 20.05 0]]
-    foreach input $::setup::inputs {
-        dict set signals v($input) [hold_ramp 15.1 $H 0]
-    }
-    dict set signals v(cs) [hold_ramp 15.3 $H 0]
-    dict set signals v(addr0) [hold_ramp 15.2 0 $H]
-    foreach {name points} $args {
-        if {$points eq "drop"} {
-            dict unset signals $name
-        } else {
-            dict set signals $name $points
-        }
-    }
-    return [pwl_table $signals 0.005 5000]
+    return [pins_table hold_ramp 15.1 15.3 15.2 {H 0} $args]
 }
 
 case hold_known_answers {

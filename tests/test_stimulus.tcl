@@ -176,13 +176,14 @@ case stimulus_high_parameter {
 }
 
 # SETUP PATTERN
-# Level of a pin of the setup pattern at t ns, with lead in ns: its PWL points
-# are ns values or the deck's expressions of lead.
-proc setup_level {points lead t} {
+# Level of a pin of the setup or hold pattern at t ns: its PWL points are ns values
+# or the deck's expressions of its parameter (lead, subtracted, or lag, added),
+# which here takes value.
+proc window_level {points param value t} {
     set times {}
     foreach {time level} $points {
-        if {[regexp {^\{\(([0-9.]+)-lead\)\*1e-9\}$} $time -> base]} {
-            set time [expr {$base - $lead}]
+        if {[regexp "^\\{\\((\[0-9.\]+)(\[-+\])$param\\)\\*1e-9\\}\$" $time -> base sign]} {
+            set time [expr "$base $sign $value"]
         } elseif {[regexp {^([0-9.]+)n?$} $time -> base]} {
             set time $base
         } else {
@@ -206,9 +207,9 @@ case stimulus_setup_window {
                 set rise [expr {5.0 + 10.0 * $k}]
                 set valid [lindex $values $k $p]
                 foreach t [list [expr {$rise - $lead + 0.06}] [expr {$rise + 2.94}]] {
-                    expect_equal [setup_level $points $lead $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lead $lead"
+                    expect_equal [window_level $points lead $lead $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lead $lead"
                 }
-                expect_equal [setup_level $points $lead [expr {$rise - $lead - 0.06}]] [expr {double(1 - $valid)}] \
+                expect_equal [window_level $points lead $lead [expr {$rise - $lead - 0.06}]] [expr {double(1 - $valid)}] \
                     "[lindex $pins $p] before the window of cycle $k, lead $lead"
             }
         }
@@ -254,22 +255,6 @@ case stimulus_setup_shows_every_late_input {
 }
 
 # HOLD PATTERN
-# Level of a pin of the hold pattern at t ns, with lag in ns.
-proc hold_level {points lag t} {
-    set times {}
-    foreach {time level} $points {
-        if {[regexp {^\{\(([0-9.]+)\+lag\)\*1e-9\}$} $time -> base]} {
-            set time [expr {$base + $lag}]
-        } elseif {[regexp {^([0-9.]+)n?$} $time -> base]} {
-            set time $base
-        } else {
-            error "cannot read the time '$time'"
-        }
-        lappend times $time [expr {$level eq "{vdd}" ? 1.0 : 0.0}]
-    }
-    return [pwl_at $times $t]
-}
-
 case stimulus_hold_window {
     # every input holds its cycle's level from 5 ns before the edge to lag after
     # it, and the complement of that level just after the window, the last one too
@@ -284,9 +269,9 @@ case stimulus_hold_window {
                 set rise [expr {5.0 + 10.0 * $k}]
                 set valid [lindex $values $k $p]
                 foreach t [list [expr {$rise - 4.94}] [expr {$rise + $lag - 0.06}]] {
-                    expect_equal [hold_level $points $lag $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lag $lag"
+                    expect_equal [window_level $points lag $lag $t] [expr {double($valid)}] "[lindex $pins $p] at $t ns, lag $lag"
                 }
-                expect_equal [hold_level $points $lag [expr {$rise + $lag + 0.06}]] [expr {double(1 - $valid)}] \
+                expect_equal [window_level $points lag $lag [expr {$rise + $lag + 0.06}]] [expr {double(1 - $valid)}] \
                     "[lindex $pins $p] after the window of cycle $k, lag $lag"
             }
         }

@@ -598,8 +598,11 @@ commit 4e3a89d, with the setup bench on a fast clk edge and a hold bench beside 
 whole-macro runs of 3 to 5 minutes), took 41.6 minutes and 291.8 core-minutes: the marches
 took 29 to 32 minutes each and the timing runs 9, against 20 to 24 and about 7 before. The
 run of commit 405777c, with the same circuit and benches, took 44.8 minutes and 307.9
-core-minutes, its marches 30 to 33 minutes each, close to their 45-minute run limit. A timing
-run at tt took 7.8 minutes on both the old and the new harness with one other run beside it, so
+core-minutes, its marches 30 to 33 minutes each, close to their 45-minute run limit. Each run's
+minutes are read from the file times of its folder under build/signoff/drusram/spec. A timing
+run at tt (`signoff sim signoff/drusram.toml timing --corner tt`, timed by /usr/bin/time) took
+7.8 minutes on both the old harness (commit 01bf07e) and the new one (commit 4e3a89d), the two
+side by side, so
 the harness is not the cause, and the slower marches are taken to come from more whole-macro
 runs sharing the machine's memory with them; that was not measured apart. The five marches
 (29 to 32 minutes each in that run, eight runs and the drawn blocks' configuration sharing the
