@@ -576,6 +576,7 @@ directly runs the same decks without it, more slowly, to the same figures.
 | 03cd520 | 8 cores, 23 GB | 26.1 min | 178.5 core-min | the model bench prints its control edge delays, review fixes to tests and docs; clean clone, nothing else running; exit 0, every figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 128 passed and 1 listed miss |
 | 4e3a89d | 8 cores, 23 GB | 41.6 min | 291.8 core-min | setup bench on a fast clk edge and a new hold bench on the slow one, five corners each; clean clone, nothing else running; exit 0, every other figure equal to 12b602c's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; 11.6 minutes and 112 core-minutes over the budget |
 | 405777c | 8 cores, 23 GB | 44.8 min | 307.9 core-min | the CI figures of 4e3a89d in README and pending, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 4e3a89d's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; marches 30 to 33 minutes each |
+| 7e30054 | 8 cores, 23 GB | 48.3 min | 334.0 core-min | review fixes to tests and docs, same circuit and benches; clean clone, nothing else running; exit 0, every figure equal to 4e3a89d's, drusram SIGNOFF OPEN on the pending rows only, colslice SIGNOFF PASS, tests 140 passed and 1 listed miss; marches 33 to 36 minutes each |
 
 The first release met the budget from commit bf63007 (22.0 minutes and 125.6 core-minutes), with
 device bypass in the march and glibc's malloc on transparent huge pages (GLIBC_TUNABLES), which
@@ -598,7 +599,8 @@ commit 4e3a89d, with the setup bench on a fast clk edge and a hold bench beside 
 whole-macro runs of 3 to 5 minutes), took 41.6 minutes and 291.8 core-minutes: the marches
 took 29 to 32 minutes each and the timing runs 9, against 20 to 24 and about 7 before. The
 run of commit 405777c, with the same circuit and benches, took 44.8 minutes and 307.9
-core-minutes, its marches 30 to 33 minutes each, close to their 45-minute run limit. Each run's
+core-minutes, its marches 30 to 33 minutes each, and that of commit 7e30054 48.3 minutes and
+334.0 core-minutes, its marches 33 to 36 minutes each, close to their 45-minute run limit. Each run's
 minutes are read from the file times of its folder under build/signoff/drusram/spec. A timing
 run at tt (`signoff sim signoff/drusram.toml timing --corner tt`, timed by /usr/bin/time) took
 7.8 minutes on both the old harness (commit 01bf07e) and the new one (commit 4e3a89d), the two
